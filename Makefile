@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion clean
+.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance clean
 
 all: cells rtl
 
@@ -20,6 +20,18 @@ setup:
 
 conversion: setup all
 	signoff sim signoff/modulator.toml conversion --corner tt
+
+# the DC transfer at two more points, outside CI
+conversion-zero: setup all
+	INPUT_V=0 signoff sim signoff/modulator.toml conversion --corner tt
+
+conversion-negative: setup all
+	INPUT_V=-0.25 signoff sim signoff/modulator.toml conversion --corner tt
+
+# the sign-off deck options against reltol 1e-4 at ss_cold, outside CI
+tolerance: setup all
+	signoff sim signoff/modulator.toml conversion --corner ss_cold
+	DECK_OPTIONS="method=gear reltol=1e-4 klu" signoff sim signoff/modulator.toml conversion --corner ss_cold
 
 test: setup all
 	@tclsh scripts/test.tcl

@@ -9,8 +9,7 @@ xbuf_pd pd_a PD VDDD VSS sg13g2_buf_2
 xbuf_rst rst_a RST VDDD VSS sg13g2_buf_2
 
 * bias and phases
-xbias VDDA VSS IREF pd_a ibp1 ibn1_bias ibp2 ibn2 vcmi bias
-vprobe_ibn1 ibn1_bias ibn1 0
+xbias VDDA VSS IREF pd_a ibp1 ibn1 ibp2 ibn2 vcmi bias
 xclock VDDA VSS CLK pd_a p1 p1b p2 p2b p1d p1db p2d p2db clkc p2e p2eb clockgen
 
 * stage 1 integrates the input, stage 2 integrates A1

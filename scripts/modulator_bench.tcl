@@ -93,29 +93,33 @@ proc modulator_bench::enable_source {changes vddd} {
     return "ven en_source 0 pwl([join $points " "])"
 }
 
-# The modulator with its board, clock, enable and the digital path in d_cosim.
-# options: input_v (differential), enable (list of {time level}), stop, save, control
-proc modulator_bench::deck {title options} {
-    variable root
+# Supplies, references, input, bias reference and clock as a board makes them. The input is a
+# list of {time differential_volts} changes, the first at time zero.
+proc modulator_bench::board {input} {
     variable period
     variable first_rise
     variable edge
 
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set directory [environment SIGNOFF_DIR]
-    set vddd [environment SIGNOFF_VDDD]
-    set input_v [dict get $options input_v]
-    set high_time [expr {$period / 2 - $edge}]
-    set threshold_low [format %.4f [expr {$vddd / 2 - 0.05}]]
-    set threshold_high [format %.4f [expr {$vddd / 2 + 0.05}]]
+    set points_p {}
+    set points_n {}
+    set previous {}
+    foreach change $input {
+        lassign $change time level
+        set time_ns [expr {$time * 1e9}]
+        if {$previous ne ""} {
+            lappend points_p [format %.4fn $time_ns] [expr {0.55 + $previous / 2}]
+            lappend points_n [format %.4fn $time_ns] [expr {0.55 - $previous / 2}]
+            set time_ns [expr {$time_ns + 0.2}]
+        }
+        lappend points_p [format %.4fn $time_ns] [expr {0.55 + $level / 2}]
+        lappend points_n [format %.4fn $time_ns] [expr {0.55 - $level / 2}]
+        set previous $level
+    }
 
-    set circuit [string map [list \
-        @INP@ [expr {0.55 + $input_v / 2}] \
-        @INN@ [expr {0.55 - $input_v / 2}] \
-        @FIRST@ $first_rise @EDGE@ $edge @HIGH_TIME@ $high_time @PERIOD@ $period \
-        @THRESHOLD_LOW@ $threshold_low @THRESHOLD_HIGH@ $threshold_high @VDDD@ $vddd \
-        @HALF@ [format %.4f [expr {$vddd / 2}]]] {
+    set high_time [expr {$period / 2 - $edge}]
+    return [string map [list \
+        @INP@ [join $points_p " "] @INN@ [join $points_n " "] \
+        @FIRST@ $first_rise @EDGE@ $edge @HIGH_TIME@ $high_time @PERIOD@ $period] {
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -132,9 +136,9 @@ rrefn vrefn_board vrefn 10
 crefn vrefn 0 100n
 
 * differential input around VCM
-vinp inp_source 0 @INP@
+vinp inp_source 0 pwl(@INP@)
 rinp inp_source inp 1k
-vinn inn_source 0 @INN@
+vinn inn_source 0 pwl(@INN@)
 rinn inn_source inn 1k
 
 * bias reference
@@ -145,7 +149,23 @@ riref iref 0 100meg
 vclk clk_source 0 pulse(0 {vdd} @FIRST@ @EDGE@ @EDGE@ @HIGH_TIME@ @PERIOD@)
 rclk clk_source clk 50
 xwire_clk clk 0 cparasitic C=50f
+}]
+}
 
+# The modulator with its board, clock, enable and the digital path in d_cosim, for the run
+# folder named by run.
+# options: input_v (differential), enable (list of {time level}), stop, save, control
+proc modulator_bench::deck {run title options} {
+    variable root
+
+    set vddd [environment SIGNOFF_VDDD]
+    set threshold_low [format %.4f [expr {$vddd / 2 - 0.05}]]
+    set threshold_high [format %.4f [expr {$vddd / 2 + 0.05}]]
+
+    set circuit [board [list [list 0 [dict get $options input_v]]]]
+    append circuit [string map [list \
+        @THRESHOLD_LOW@ $threshold_low @THRESHOLD_HIGH@ $threshold_high @VDDD@ $vddd \
+        @HALF@ [format %.4f [expr {$vddd / 2}]]] {
 * enable
 ren en_source en 1k
 
@@ -183,10 +203,42 @@ adrive [pd_d rst_d] [pd rst] driver
 
     append circuit "\n[enable_source [dict get $options enable] $vddd]\n"
 
-    # kit cells that neither the signoff netlist nor the project's netlists define
+    set model [file join $root build rtl digital_path.vvp]
+    if {![file isfile $model]} {
+        fail "missing $model"
+    }
+    # the ivlng bridge lowers the case of its path, so the model is linked under a plain name
+    set folder [file join [environment SIGNOFF_DIR] $run]
+    file mkdir $folder
+    set link [file join $folder digital_path.vvp]
+    file delete -force $link
+    file link -symbolic $link $model
+
+    return [assemble $title $circuit [dict get $options stop] [dict get $options save] \
+        [dict get $options control] {set xtrtol=7}]
+}
+
+# Transient options of the whole-circuit decks. DECK_OPTIONS replaces them for the
+# comparison runs of `make tolerance`, never in sign-off.
+proc modulator_bench::options {} {
+    global env
+    if {[info exists env(DECK_OPTIONS)] && $env(DECK_OPTIONS) ne ""} {
+        return ".options $env(DECK_OPTIONS)"
+    }
+    return ".options method=gear reltol=1e-3 klu"
+}
+
+# A whole deck: the signoff header and netlist, the project's netlists, the kit cells that
+# neither defines, the circuit and one transient run.
+proc modulator_bench::assemble {title circuit stop save control {settings {}}} {
+    variable root
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set directory [environment SIGNOFF_DIR]
+
     set stage [file join $root netlist stage.spice]
     set modulator [file join $root netlist modulator.spice]
-    foreach path [list $stage $modulator [file join $root build rtl digital_path.vvp]] {
+    foreach path [list $stage $modulator] {
         if {![file isfile $path]} {
             fail "missing $path"
         }
@@ -201,74 +253,87 @@ adrive [pd_d rst_d] [pd rst] driver
     set kit [file join $directory kit_cells.spice]
     kit_cells [list $netlist $stage $modulator] $used $kit
 
-    # the ivlng bridge lowers the case of its path, so the model is linked under a plain name
-    set model [file join $directory digital_path.vvp]
-    file delete -force $model
-    file link -symbolic $model [file join $root build rtl digital_path.vvp]
-
     set deck "$title\n\n"
     append deck ".include $header\n"
     append deck ".include $netlist\n"
     append deck ".include $kit\n"
     append deck ".include $stage\n"
     append deck ".include $modulator\n"
-    # 730 transistors for 300 cycles: reltol 1e-3 gave the same decisions as 1e-4 over the first
-    # six converting cycles at tt and runs 1.3 times faster, but the slow corners then stopped
-    # with timestep too small in the second conversion
-    append deck ".options method=gear reltol=1e-3\n"
+    append deck "[options]\n"
     append deck $circuit
     append deck "\n.control\n"
-    # ngspice drops trtol to 1 once any XSPICE device is present, which costs about a third
-    # more time points here. The analog default of 7 is restored.
-    append deck "set xtrtol=7\n"
-    append deck "save [join [dict get $options save] " "]\n"
-    append deck "tran 0.5n [format %.4fn [expr {[dict get $options stop] * 1e9}]] 0 2n\n"
-    append deck "[dict get $options control]\n"
-    append deck "rusage totcputime\n"
+    if {$settings ne ""} {
+        append deck "$settings\n"
+    }
+    append deck "save [join $save " "]\n"
+    append deck "tran 0.5n [format %.4fn [expr {$stop * 1e9}]] 0 2n\n"
+    append deck "$control\n"
+    append deck "rusage all\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
-# Runs ngspice on one thread in the run folder. Any error in the log fails the bench.
-proc modulator_bench::simulate {deck name} {
+# Runs each deck of a {name deck ...} list in its own folder under the run folder, all at
+# once, one thread each. Any error in a log fails the bench.
+proc modulator_bench::simulate {runs} {
     set directory [environment SIGNOFF_DIR]
-    set path [file join $directory $name.sp]
-    set log [file join $directory $name.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    foreach stale {digital_results.txt digital_trace.txt} {
-        file delete -force [file join $directory $stale]
-    }
-
-    set start [clock milliseconds]
-    set status [catch {exec sh -c "cd '$directory' && exec ngspice -b '$path' > '$log' 2>&1"} message]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        fail "ngspice failed ($message), see $log"
-    }
-    foreach pattern {
-        {(?n)^Error[: ].*$}
-        {(?n)^.*[Tt]imestep too small.*$}
-        {(?n)^.*simulation\(s\) aborted.*$}
-        {(?n)^.*[Ss]ingular matrix.*$}
-    } {
-        if {[regexp $pattern $text line]} {
-            fail "ngspice reported \"[string trim $line]\", see $log"
+    set started {}
+    foreach {name deck} $runs {
+        set folder [file join $directory $name]
+        file mkdir $folder
+        foreach stale {digital_results.txt digital_trace.txt} {
+            file delete -force [file join $folder $stale]
         }
+        set path [file join $folder $name.sp]
+        set channel [open $path w]
+        puts -nonewline $channel $deck
+        close $channel
+        set log [file join $folder $name.log]
+        set pipe [open "|sh -c {cd '$folder' && exec ngspice -b '$path' > '$log' 2>&1}" r]
+        lappend started $name $pipe $log
     }
-    puts stderr [format "%s: ngspice took %.0f s" $name $seconds]
-    return $seconds
+
+    set failures {}
+    foreach {name pipe log} $started {
+        if {[catch {close $pipe} message]} {
+            lappend failures "$name: ngspice failed ($message), see $log"
+            continue
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        foreach pattern {
+            {(?n)^Error[: ].*$}
+            {(?n)^.*[Tt]imestep too small.*$}
+            {(?n)^.*simulation\(s\) aborted.*$}
+            {(?n)^.*[Ss]ingular matrix.*$}
+        } {
+            if {[regexp $pattern $text line]} {
+                lappend failures "$name: ngspice reported \"[string trim $line]\", see $log"
+                break
+            }
+        }
+        set counts {}
+        foreach {label pattern} {
+            seconds {Total analysis time \(seconds\) = ([0-9.]+)}
+            iterations {Total iterations = ([0-9]+)}
+            accepted {Accepted timepoints = ([0-9]+)}
+            rejected {Rejected timepoints = ([0-9]+)}
+        } {
+            if {[regexp "(?n)^$pattern" $text -> value]} {
+                lappend counts "$label [expr {round($value)}]"
+            }
+        }
+        puts stderr "$name: [join $counts {, }]"
+    }
+    if {[llength $failures]} {
+        fail [join $failures \n]
+    }
 }
 
-# a waveform written by wrdata, checked to reach the stop time
-proc modulator_bench::waveform {name stop} {
-    set path [file join [environment SIGNOFF_DIR] $name]
+# a waveform written by wrdata in a run's folder, checked to reach the stop time
+proc modulator_bench::waveform {run name stop} {
+    set path [file join [environment SIGNOFF_DIR] $run $name]
     lassign [measure::read_waveform $path] times values
     if {[lindex $times end] < 0.999 * $stop} {
         fail "$name ends at [lindex $times end] s, before $stop s"
