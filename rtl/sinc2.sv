@@ -17,50 +17,51 @@ module sinc2 (
 
   // The accumulators wrap modulo 2^24 on purpose. The weights sum to 4096, so the comb output
   // fits in 24 bits and is exact whatever the wrap.
-  logic signed [23:0] sum1, sum2, sum1_next, sum2_next, sum2_last, comb1, comb1_next, comb2;
-  logic [5:0] phase;
-  logic full;
+  typedef struct packed {
+    logic signed [23:0] sum1;
+    logic signed [23:0] sum2;
+    logic signed [23:0] sum2_last;
+    logic signed [23:0] comb1;
+    logic [5:0] phase;
+    logic full;
+    logic signed [23:0] result;
+    logic valid;
+  } state_t;
+
+  state_t state, next;
+  logic signed [23:0] sum1_next, sum2_next, comb1_next, comb2, limited;
   logic signed [41:0] scaled;
+  logic last;
 
-  assign sum1_next = sum1 + 24'(sample);
-  assign sum2_next = sum2 + sum1_next;
-  assign comb1_next = sum2_next - sum2_last;
-  assign comb2 = comb1_next - comb1;
+  assign sum1_next = state.sum1 + 24'(sample);
+  assign sum2_next = state.sum2 + sum1_next;
+  assign comb1_next = sum2_next - state.sum2_last;
+  assign comb2 = comb1_next - state.comb1;
   assign scaled = (42'(comb2) * 42'(InputGain) + 42'sd32768) >>> 16;
+  assign limited = scaled > Maximum ? 24'(Maximum) : scaled < Minimum ? 24'(Minimum) : 24'(scaled);
+  assign last = state.phase == 6'd63;
 
+  // in the order of state_t; the first decimation period only fills the comb
+  assign next = {
+    sum1_next,
+    sum2_next,
+    last ? sum2_next : state.sum2_last,
+    last ? comb1_next : state.comb1,
+    6'(state.phase + 6'd1),
+    state.full || last,
+    last && state.full ? limited : state.result,
+    last && state.full
+  };
+
+  assign result = state.result;
+  assign valid = state.valid;
+
+  // cleared while powered down and while the sequencer holds the loop in reset
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      sum1 <= '0;
-      sum2 <= '0;
-      sum2_last <= '0;
-      comb1 <= '0;
-      phase <= '0;
-      full <= 1'b0;
-      result <= '0;
-      valid <= 1'b0;
-    end else if (!run) begin
-      sum1 <= '0;
-      sum2 <= '0;
-      sum2_last <= '0;
-      comb1 <= '0;
-      phase <= '0;
-      full <= 1'b0;
-      result <= '0;
-      valid <= 1'b0;
+      state <= '0;
     end else begin
-      sum1  <= sum1_next;
-      sum2  <= sum2_next;
-      phase <= phase + 6'd1;
-      valid <= 1'b0;
-      if (phase == 6'd63) begin
-        sum2_last <= sum2_next;
-        comb1 <= comb1_next;
-        full <= 1'b1;
-        if (full) begin
-          result <= scaled > Maximum ? 24'(Maximum) : scaled < Minimum ? 24'(Minimum) : 24'(scaled);
-          valid  <= 1'b1;
-        end
-      end
+      state <= run ? next : '0;
     end
   end
 
