@@ -20,7 +20,7 @@ xstage2 VDDA VSS a1p a1n a2p a2n VCM vcmi VREFP VREFN ibp2 ibn2
 + p1 p1b p2 p2b p1d p1db p2d p2db clkc p2e p2eb rst_a pd_a E2HI E2LO stage
 
 * quantizer on A2
-xquant VDDA VSS a2p a2n clkc p1 Q comparator
+xquant VDDA VSS a2p a2n p1db p1 Q comparator
 
 * phase and bias lines across both stages, estimated
 xwire_p1 p1 VSS cparasitic C=40f
