@@ -1,138 +1,164 @@
-estimator comparator offset at the summing-network input
-.param alev=0.3 ulev=0
+estimator comparator offsets through the sc_network summing plates
 .options method=gear
 
 vsupply vdd 0 {vdd}
-vcomp vddc 0 {vdd}
 
-* references and common mode through their source resistance
+* references, common modes and virtual grounds through their source resistance
 vvcm vcms 0 0.55
 rvcm vcms vcm 500
+vvcmi vcmis 0 0.35
+rvcmi vcmis vcmi 1k
 vvrp vrps 0 0.7
 rvrp vrps vrefp 200
 vvrn vrns 0 0.4
 rvrn vrns vrefn 200
+vvgp vgps 0 0.35
+rvgp vgps vgp 500
+vvgn vgns 0 0.35
+rvgn vgns vgn 500
 
-* integrator output a and stage input u, differential about vcm
-vap aps 0 {0.55 + alev / 2}
+* integrator output a on outp/outn and stage input u on inp/inn, set by alter in the search
+vap aps 0 0.7
 rap aps outp 500
-van ans 0 {0.55 - alev / 2}
+van ans 0 0.4
 ran ans outn 500
-vup ups 0 {0.55 + ulev / 2}
+vup ups 0 0.55
 rup ups inp 500
-vun uns 0 {0.55 - ulev / 2}
+vun uns 0 0.55
 run uns inn 500
 
-* phases of one cycle: reset (p2, p2d), track (p1, p1d), decide (clkc)
-vp2 p2s 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-vp2b p2bs 0 pwl(0 0 2n 0 2.2n {vdd})
-vp2d p2ds 0 pwl(0 {vdd} 3n {vdd} 3.2n 0)
-vp2db p2dbs 0 pwl(0 0 3n 0 3.2n {vdd})
-vp1 p1s 0 pwl(0 0 4n 0 4.2n {vdd} 33n {vdd} 33.2n 0)
-vp1d p1ds 0 pwl(0 0 4n 0 4.2n {vdd} 34n {vdd} 34.2n 0)
-vp1db p1dbs 0 pwl(0 {vdd} 4n {vdd} 4.2n 0 34n 0 34.2n {vdd})
-vclkc clkcs 0 pwl(0 0 34.1n 0 34.3n {vdd} 40n {vdd} 40.2n 0)
-rp2 p2s p2 200
-rp2b p2bs p2b 200
-rp2d p2ds p2d 200
-rp2db p2dbs p2db 200
-rp1 p1s p1 200
-rp1d p1ds p1d 200
-rp1db p1dbs p1db 200
-rclkc clkcs clkc 200
+* one cycle from late phi2: plates released, tracked, then the decision window
+* p2, p2d and p1 switch no estimator plate, so they move with p2e and p1d, and the rise of
+* p2 and p2d is left out
+vp2 p2s 0 pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
+vp2b p2bs 0 pwl(0 0 0.2n 0 0.4n {vdd})
+vp2d p2ds 0 pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
+vp2db p2dbs 0 pwl(0 0 0.2n 0 0.4n {vdd})
+vp2e p2es 0 pwl(0 {vdd} 0.2n {vdd} 0.4n 0)
+vp2eb p2ebs 0 pwl(0 0 0.2n 0 0.4n {vdd})
+vp1 p1s 0 pwl(0 0 1.2n 0 1.4n {vdd} 9.2n {vdd} 9.4n 0)
+vp1b p1bs 0 pwl(0 {vdd} 1.2n {vdd} 1.4n 0 9.2n 0 9.4n {vdd})
+vp1d p1ds 0 pwl(0 0 1.2n 0 1.4n {vdd} 9.2n {vdd} 9.4n 0)
+vp1db p1dbs 0 pwl(0 {vdd} 1.2n {vdd} 1.4n 0 9.2n 0 9.4n {vdd})
+vclkc clkcs 0 pwl(0 0 9.2n 0 9.4n {vdd})
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+rp2d p2ds p2d 100
+rp2db p2dbs p2db 100
+rp2e p2es p2e 100
+rp2eb p2ebs p2eb 100
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp1d p1ds p1d 100
+rp1db p1dbs p1db 100
+rclkc clkcs clkc 100
 
-* summing network of the high estimator, per side ca 8, cu 7, cr 4 units of 50 fF
-xcap estp cbap cap_cmim w=5.72u l=5.72u m=8
-xcup estp cbup cap_cmim w=5.72u l=5.72u m=7
-xcrp estp cbrp cap_cmim w=5.72u l=5.72u m=4
-xcan estn cban cap_cmim w=5.72u l=5.72u m=8
-xcun estn cbun cap_cmim w=5.72u l=5.72u m=7
-xcrn estn cbrn cap_cmim w=5.72u l=5.72u m=4
+xnetwork vdd 0 inp inn outp outn vgp vgn vcm vcmi vrefp vrefn p1 p1b p2 p2b p1d p1db p2d p2db p2e p2eb 0
++ esthp esthn estlp estln ehi elo 0 sc_network
 
-* top plates to vcm while p2e, opened before the bottom plates
-.subckt tgate a b on off vdd
-xn a on b 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp a off b vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends
-xtp estp vcm p2 p2b vddc tgate
-xtn estn vcm p2 p2b vddc tgate
+* comparators loaded as in the stage
+xhigh vdd 0 esthp esthn clkc p1 ehi comparator
+xlow vdd 0 estlp estln clkc p1 elo comparator
+xwire_ehi ehi 0 cparasitic C=15f
+xwire_elo elo 0 cparasitic C=15f
 
-* bottom plates through equal gates, so the injection at the p1d edge is common mode at the threshold
-xbap cbap outp p1d p1db vddc tgate
-xbaq cbap vcm p2d p2db vddc tgate
-xbup cbup inp p1d p1db vddc tgate
-xbuq cbup vcm p2d p2db vddc tgate
-xbrp cbrp vrefn p1d p1db vddc tgate
-xbrq cbrp vrefp p2d p2db vddc tgate
-xban cban outn p1d p1db vddc tgate
-xbaz cban vcm p2d p2db vddc tgate
-xbun cbun inn p1d p1db vddc tgate
-xbuz cbun vcm p2d p2db vddc tgate
-xbrn cbrn vrefp p1d p1db vddc tgate
-xbrz cbrn vrefn p2d p2db vddc tgate
-
-xcomp vdd 0 estp estn clkc p1 out comparator
-
-* steering gate and bridge load
-xload1 steer out p2 vddc 0 sg13g2_and2_1
-xload2 steer2 out p2 vddc 0 sg13g2_and2_1
-cout out 0 5f
+* output latches start cleared, so that a few gmin steps find the operating point
+.nodeset v(xhigh.q)=0 v(xhigh.qb)={vdd} v(xlow.q)=0 v(xlow.qb)={vdd} v(ehi)=0 v(elo)=0
 
 .control
-save v(out) v(clkc) i(vsupply)
-let lo = 0.2
-let hi = 0.4
-let k = 0
-let trip = 0
-let offset_mv = 0
-let adec = 0
+* trip points at 1e-3 stay within one 1 mV step of those at 1e-4 at every corner, at half the
+* cost; decision times need 1e-4 and come from comparator_timing
+option reltol=1e-3
+
+* direct Newton fails on the network, and spice3 gmin stepping takes a fifth of the iterations
+option noopiter
+option gminsteps=5
+save v(ehi) v(elo) v(clkc)
+
 let half = 0
-let decision_ns = 0
-let supply_ua = 0
+let out = 0
+let center = 0
+let window = 0
+let steps = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let level = 0
+let pass = 0
+let k = 0
+let found = 0
+let trip_high = 0
+let trip_low = 0
+let found_high = 0
+let found_low = 0
+let runs = 0
 
-* bisection on a, one cycle per step
-while k < 9
-  let mid = (lo + hi) / 2
-  alterparam alev = $&mid
-  reset
-  tran 200p 39n
-  meas tran vout find v(out) at=38.8n
-  if vout > 0.5 * maximum(v(clkc))
-    let hi = mid
-  else
-    let lo = mid
+* bisection on a at u = 0: side 1 is the high comparator, side -1 the low one
+foreach side 1 -1
+  let center = 0.3 * $side
+  let window = 0.016
+  let steps = 5
+  let found = 0
+  let pass = 0
+  while pass < 2
+    let lo = center - window
+    let hi = center + window
+    let k = 0
+    while k < steps
+      let mid = (lo + hi) / 2
+      let level = 0.55 + mid / 2
+      alter vap dc = $&level
+      let level = 0.55 - mid / 2
+      alter van dc = $&level
+      tran 1n 13.2n 0 1n
+      let runs = runs + 1
+      let half = 0.5 * maximum(v(clkc))
+      if $side > 0
+        meas tran out find v(ehi) at=13.2n
+      else
+        meas tran out find v(elo) at=13.2n
+      end
+
+      * the high comparator fires above its trip point, the low one below
+      if (out > half) = ($side > 0)
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let k = k + 1
+    end
+
+    * a search that never left an end of its window is widened once
+    let pass = pass + 1
+    if lo > center - window & hi < center + window
+      let found = 1
+      let pass = 2
+    end
+    let window = 0.128
+    let steps = 8
   end
-  let k = k + 1
-end
-let trip = (lo + hi) / 2
-let offset_mv = 1000 * (trip - 0.3)
 
-* decision time 1 mV above the trip point
-let adec = trip + 1m
-alterparam alev = $&adec
-reset
-tran 200p 41n
-let half = 0.5 * maximum(v(clkc))
-let tdec = -1
-meas tran tdec trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1 td=30n
-let decision_ns = tdec * 1e9
-meas tran qcycle integ i(vsupply) from=3n to=41n
-let supply_ua = -qcycle / 100n * 1e6
-
-if trip < 0.201
-  echo "search left its window at the low end"
-else
-  if trip > 0.399
-    echo "search left its window at the high end"
+  if $side > 0
+    let trip_high = (lo + hi) / 2
+    let found_high = found
   else
-    echo "offset_mv = $&offset_mv"
+    let trip_low = (lo + hi) / 2
+    let found_low = found
   end
 end
-if tdec > 0
-  echo "decision_ns = $&decision_ns"
+
+let offset_mv = 1000 * (trip_high - 0.3)
+let offset_low_mv = 1000 * (trip_low + 0.3)
+echo "search_runs = $&runs"
+if found_high
+  echo "offset_mv = $&offset_mv"
 else
-  echo "no decision 1 mV above the trip point"
+  echo "high comparator: no trip point within 128 mV of 0.3 V"
 end
-echo "supply_ua = $&supply_ua"
+if found_low
+  echo "offset_low_mv = $&offset_low_mv"
+else
+  echo "low comparator: no trip point within 128 mV of -0.3 V"
+end
 .endc
 .end
