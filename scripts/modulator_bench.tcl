@@ -225,7 +225,9 @@ proc modulator_bench::options {} {
     if {[info exists env(DECK_OPTIONS)] && $env(DECK_OPTIONS) ne ""} {
         return ".options $env(DECK_OPTIONS)"
     }
-    return ".options method=gear reltol=1e-3 klu"
+    # A charge tolerance of 1e-13 C, ten times the default, floors the local error of the small
+    # nodes that set most of the steps at the phase edges.
+    return ".options method=gear reltol=1e-3 chgtol=1e-13 klu"
 }
 
 # A whole deck: the signoff header and netlist, the project's netlists, the kit cells that
