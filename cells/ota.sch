@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 540 430 0 0 {name=l10 sig_type=std_logic lab=VRF}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l11 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {10 uA leg} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 400 0 0 {name=RVRF w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 400 0 0 {name=RVRF w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 370 0 0 {name=l13 sig_type=std_logic lab=VRF}
 C {devices/lab_pin.sym} 780 430 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {20 kOhm rppd sets the folding nodes near 0.2 V} 820 440 0 0 0.2 0.2 {}
+T {17 kOhm rppd sets the folding nodes near 0.18 V} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=MVCP1 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=2.72p ps=17.36u pd=17.36u}
@@ -56,22 +56,22 @@ C {devices/lab_pin.sym} 1060 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l17 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {10 uA leg} 1080 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MVCP2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MVCP2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=2.72p ps=33.36u pd=16.68u}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l19 sig_type=std_logic lab=XCP}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l20 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l21 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l22 sig_type=std_logic lab=VDD}
 T {cascode replica at 1/4} 1340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MVCP3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MVCP3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1580 370 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l24 sig_type=std_logic lab=XCP}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l25 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l26 sig_type=std_logic lab=VDD}
-T {triode, sets source headroom} 1600 440 0 0 0.2 0.2 {}
+T {triode, leaves M7 0.16 V at ss_cold} 1600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 400 0 0 {name=MTAIL l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=35.7p ad=34p ps=224.3u pd=213.6u}
@@ -95,17 +95,18 @@ C {devices/lab_pin.sym} 2360 370 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2360 430 0 0 {name=l36 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l37 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2360 400 0 0 {name=l38 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=M3A l=1u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
+T {pair at 70 uA a side with MTAIL2, gm 1.06 mS at tt} 2380 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=M3A l=1u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.88p ad=10.88p ps=69.44u pd=69.44u}
+as=14.96p ad=14.96p ps=95.48u pd=95.48u}
 C {devices/lab_pin.sym} 2620 370 0 0 {name=l39 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 2620 430 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l41 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {50 uA, wide to saturate at 0.13 V} 2640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 400 0 0 {name=M3B l=1u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
+T {70 uA, wide to saturate at 0.13 V} 2640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 400 0 0 {name=M3B l=1u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.88p ad=10.88p ps=69.44u pd=69.44u}
+as=14.96p ad=14.96p ps=95.48u pd=95.48u}
 C {devices/lab_pin.sym} 2880 370 0 0 {name=l43 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2880 430 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2840 400 0 0 {name=l45 sig_type=std_logic lab=IBN}
@@ -140,17 +141,17 @@ C {devices/lab_pin.sym} 800 590 0 0 {name=l59 sig_type=std_logic lab=VOP}
 C {devices/lab_pin.sym} 800 650 0 0 {name=l60 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 760 620 0 0 {name=l61 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 800 620 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 620 0 0 {name=M6A l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 620 0 0 {name=M6A l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=5.44p ps=50.04u pd=33.36u}
+as=13.6p ad=10.88p ps=83.4u pd=66.72u}
 C {devices/lab_pin.sym} 1060 590 0 0 {name=l63 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1060 650 0 0 {name=l64 sig_type=std_logic lab=VON}
 C {devices/lab_pin.sym} 1020 620 0 0 {name=l65 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1060 620 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {pmos cascode} 1080 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=M6B l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pmos cascode, wide for output headroom} 1080 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=M6B l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=5.44p ps=50.04u pd=33.36u}
+as=13.6p ad=10.88p ps=83.4u pd=66.72u}
 C {devices/lab_pin.sym} 1320 590 0 0 {name=l67 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1320 650 0 0 {name=l68 sig_type=std_logic lab=VOP}
 C {devices/lab_pin.sym} 1280 620 0 0 {name=l69 sig_type=std_logic lab=VCP}
@@ -492,3 +493,11 @@ T {output wiring} 2120 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2340 1500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1470 0 0 {name=l259 sig_type=std_logic lab=VON}
 C {devices/lab_pin.sym} 2340 1530 0 0 {name=l260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=MTAIL2 l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=15.3p ad=13.6p ps=96.12u pd=85.44u}
+C {devices/lab_pin.sym} 2620 1470 0 0 {name=l261 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2620 1530 0 0 {name=l262 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2580 1500 0 0 {name=l263 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 2620 1500 0 0 {name=l264 sig_type=std_logic lab=VDD}
+T {40 uA more tail for settling at ss_hot} 2640 1540 0 0 0.2 0.2 {}
