@@ -246,6 +246,8 @@ echo "phase_margin_deg = $worst_pm"
 echo "cm_phase_margin_deg = $worst_cm"
 
 * integrating step from the phi1 operating point, without the dc paths
+* The record runs 47.8 ns from the start of phi2, past the 40 ns limit, because the settling
+* script gives a step that has not settled the whole record.
 alterparam transient = 1
 alterparam vgp0 = $vgp0
 alterparam vgn0 = $vgn0

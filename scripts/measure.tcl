@@ -143,8 +143,9 @@ proc measure::settled_after {times values start final band} {
 }
 
 # Settling time of a step that begins at start, to a fraction (0.1 % by default) of the step.
-# The final value is the last sample. A record that is not inside the band for its last tenth
-# after start has not shown that it settled, and fails.
+# The final value is the last sample. A step that is not inside the band for the last tenth of
+# the record after start has not shown that it settled, and is given that whole record. This is a
+# lower bound, so the record must run past any limit that the figure is held to.
 proc measure::settling_time {times values start {fraction 0.001}} {
     set final [lindex $values end]
     set initial [value_at $times $values $start]
@@ -156,7 +157,7 @@ proc measure::settling_time {times values start {fraction 0.001}} {
     set settled [settled_after $times $values $start $final $band]
     set span [expr {[lindex $times end] - $start}]
     if {$settled > 0.9 * $span} {
-        error "never settles: inside the band only for the last [format %.3g [expr {$span - $settled}]] s"
+        return $span
     }
     return $settled
 }

@@ -118,7 +118,7 @@ test settling-6 {a zero step fails} -body {
     measure::settling_time $times $values 10e-9
 } -returnCodes error -result {the step is zero}
 
-test settling-7 {a ramp that is still moving fails} -body {
+test settling-7 {a ramp that is still moving is given the whole record after start} -body {
     set times {}
     set values {}
     for {set i 0} {$i <= 100} {incr i} {
@@ -126,12 +126,22 @@ test settling-7 {a ramp that is still moving fails} -body {
         lappend values [expr {$i * 1e-3}]
     }
     measure::settling_time $times $values 10e-9
-} -returnCodes error -match glob -result {never settles*}
+} -match near -result {90e-9 1e-15}
 
 test settling-8 {a start outside the record fails} -body {
     lassign [exponential 2e-9 10e-9 0.2 0.5] times values
     measure::settling_time $times $values 200e-9
 } -returnCodes error -match glob -result {*outside the waveform}
+
+test settling-9 {a slow exponential that ends outside the band is given the record} -body {
+    lassign [exponential 30e-9 10e-9 0.2 0.5] times values
+    measure::settling_time $times $values 10e-9
+} -match near -result {90e-9 1e-15}
+
+test settling-10 {the unsettled figure counts from the given start} -body {
+    lassign [exponential 30e-9 10e-9 0.5 0.2] times values
+    measure::settling_time $times $values 25e-9
+} -match near -result {75e-9 1e-15}
 
 test settled-1 {a last sample outside the band fails} -body {
     lassign [exponential 2e-9 10e-9 0.2 0.5] times values
@@ -260,10 +270,10 @@ test script-1 {the script prints the settling time in ns} -body {
     exec [info nameofexecutable] $script settle_exponential.dat 10e-9
 } -result {settling_ns = 13.816}
 
-test script-2 {a missing file exits non-zero and prints no number} -body {
+test script-2 {a missing file exits non-zero and prints no figure} -body {
     set env(SIGNOFF_DIR) $cases
-    list [catch {exec [info nameofexecutable] $script no_such.dat 10e-9} message] \
-        [regexp {[0-9]} [lindex [split $message \n] 0]]
+    list [catch {exec [info nameofexecutable] $script no_such.dat 10e-9 2>@1} message] \
+        [regexp -line {^\s*settling_ns\s*=} $message]
 } -result {1 0}
 
 test script-3 {a garbled start exits non-zero} -body {
@@ -284,5 +294,10 @@ test script-5 {SIGNOFF_DIR unset exits non-zero} -body {
     unset -nocomplain env(SIGNOFF_DIR)
     catch {exec [info nameofexecutable] $script settle_exponential.dat 10e-9}
 } -result 1
+
+test script-6 {an unsettled step prints the whole record after start} -body {
+    set env(SIGNOFF_DIR) $cases
+    exec [info nameofexecutable] $script settle_unsettled.dat 10e-9
+} -result {settling_ns = 90.000}
 
 cleanupTests
