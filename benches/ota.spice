@@ -1,6 +1,6 @@
-ota loop gain, common-mode loop gain, dc gain and integrating step settling
+ota loop gain, common-mode loop gain, dc gain, integrating step settling and headroom
 
-.param transient=0 vgp0=0 vgn0=0 cms0=0
+.param transient=0 headroom=0 vgp0=0 vgn0=0 cms0=0
 
 * supplies and references through their board impedance
 vdd vdd 0 {vdd}
@@ -89,7 +89,20 @@ iinjna 0 xna dc 0 ac 0
 vinjca cmxa cmya dc 0 ac 0
 iinjca 0 cmxa dc 0 ac 0
 
-.if (transient == 0)
+.if (headroom == 1)
+
+* second bias output loaded as the second amplifier would load it
+xdn ibn2 ibn2 0 0 sg13_lv_nmos w=12u l=1u ng=3 m=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xdp ibp2 ibp2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1 as=3.4p ad=3.4p ps=22.72u pd=22.72u
+
+* first amplifier driven open at its inputs, its output common mode held through the cmfb path
+vgcm vgc 0 0.29
+vdiffp ypa vgc 0
+vdiffn yna vgc 0
+bcma cmdca 0 v = (v(outpa) + v(outna)) / 2 + v(ibn1) - v(vcm)
+vcmshift cmdca cmya 0
+
+.elseif (transient == 0)
 
 * second stage, loaded by the quantizer
 rp1b p1src p1b 100
@@ -260,5 +273,61 @@ meas tran vend find vdiff at=99.8n
 let step_v = vend - vstart
 echo "step_v = $&step_v"
 wrdata settle.dat vdiff
+
+* common-mode excursions of the step, phi2 edge charges included
+let outcm = (v(outpa) + v(outna)) / 2
+let incm = (v(ypa) + v(yna)) / 2
+meas tran step_out_cm_max_v max outcm
+meas tran step_out_cm_min_v min outcm
+meas tran step_input_cm_max_v max incm
+
+* dc headroom, with the virtual grounds at the 0.29 V that the integrators settle to
+* The gain is the difference of two sweeps 10 uV apart at the input, so the outputs stay near
+* their common mode. It falls 3 dB once a device of the input or output branch leaves saturation.
+alterparam headroom = 1
+reset
+
+* input common mode: the pmos tail leaves saturation
+alter vdiffp dc = 5u
+dc vgcm 0.1 1.0 0.02
+let odp = v(outpa) - v(outna)
+set plus = $curplot
+alter vdiffp dc = -5u
+dc vgcm 0.1 1.0 0.02
+let gdb = db(({$plus}.odp - v(outpa) + v(outna)) / 10u)
+meas dc gain_at_vg find gdb at=0.29
+let gain_limit = gain_at_vg - 3
+meas dc input_cm_high_v when gdb=gain_limit fall=last
+
+* both outputs together: the cascodes and their current sources leave saturation
+alter vgcm dc = 0.29
+alter vdiffp dc = 5u
+dc vcmshift -0.35 0.6 0.01
+let odp = v(outpa) - v(outna)
+set plus = $curplot
+alter vdiffp dc = -5u
+dc vcmshift -0.35 0.6 0.01
+let outcm = (v(outpa) + v(outna)) / 2
+let gdb = db(({$plus}.odp - v(outpa) + v(outna)) / 10u)
+meas dc gain_at_cm find gdb at=0
+let gain_limit = gain_at_cm - 3
+meas dc output_low_v find outcm when gdb=gain_limit rise=1
+meas dc output_high_v find outcm when gdb=gain_limit fall=last
+
+* differential swing at the output common mode that the cmfb sets
+* The input range reaches 0.45 V out at a quarter of the gain, in 200 steps.
+let input_span = 1.8 / exp(gain_at_cm / 20 * ln(10))
+let input_step = input_span / 100
+set input_span = "$&input_span"
+set input_step = "$&input_step"
+alter vcmshift dc = 0
+alter vdiffp dc = 0
+dc vdiffp -$input_span $input_span $input_step
+let outdiff = v(outpa) - v(outna)
+let gdb = db(deriv(outdiff))
+meas dc gain_peak max gdb
+let gain_limit = gain_peak - 3
+meas dc output_swing_v find outdiff when gdb=gain_limit fall=last
+meas dc gain_at_full_swing_db find gdb when outdiff=0.45
 .endc
 .end

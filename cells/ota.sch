@@ -96,17 +96,17 @@ C {devices/lab_pin.sym} 2360 430 0 0 {name=l36 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l37 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2360 400 0 0 {name=l38 sig_type=std_logic lab=TAIL}
 T {pair at 70 uA a side with MTAIL2, gm 1.06 mS at tt} 2380 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=M3A l=1u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=M3A l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.96p ad=14.96p ps=95.48u pd=95.48u}
+as=17.68p ad=17.68p ps=112.84u pd=112.84u}
 C {devices/lab_pin.sym} 2620 370 0 0 {name=l39 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 2620 430 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l41 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {70 uA, wide to saturate at 0.13 V} 2640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2860 400 0 0 {name=M3B l=1u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X
+T {76 uA at tt, M4 keeps 33 uA, outputs near VCM} 2640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 400 0 0 {name=M3B l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.96p ad=14.96p ps=95.48u pd=95.48u}
+as=17.68p ad=17.68p ps=112.84u pd=112.84u}
 C {devices/lab_pin.sym} 2880 370 0 0 {name=l43 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2880 430 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2840 400 0 0 {name=l45 sig_type=std_logic lab=IBN}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 20 590 0 0 {name=l47 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 620 0 0 {name=l49 sig_type=std_logic lab=CMCTRL}
 C {devices/lab_pin.sym} 20 620 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {40 uA sink set by cmfb} 40 660 0 0 0.2 0.2 {}
+T {33 uA sink set by cmfb} 40 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 620 0 0 {name=M4B l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.52p ad=8.16p ps=60.76u pd=52.08u}
