@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1580 590 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l72 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1540 620 0 0 {name=l73 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 1580 620 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {40 uA, 0.2 V headroom from the VCP leg} 1600 660 0 0 0.2 0.2 {}
+T {40 uA, 0.16 V across at ss_cold from the VCP leg} 1600 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 620 0 0 {name=M7B l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=15.3p ad=13.6p ps=96.12u pd=85.44u}
