@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1840 370 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1840 430 0 0 {name=l28 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1800 400 0 0 {name=l29 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 1840 400 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {100 uA tail} 1860 440 0 0 0.2 0.2 {}
+T {100 uA of the 140 uA tail} 1860 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 400 0 0 {name=M1 l=0.4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.6p ad=10.88p ps=83.4u pd=66.72u}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 2100 370 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2100 430 0 0 {name=l32 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 2060 400 0 0 {name=l33 sig_type=std_logic lab=VIP}
 C {devices/lab_pin.sym} 2100 400 0 0 {name=l34 sig_type=std_logic lab=TAIL}
-T {gm 0.84 mS at 50 uA, 26 um2 for offset} 2120 440 0 0 0.2 0.2 {}
+T {gm 1.06 mS at 70 uA, 26 um2 for offset} 2120 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 400 0 0 {name=M2 l=0.4u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=13.6p ad=10.88p ps=83.4u pd=66.72u}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 2360 370 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 2360 430 0 0 {name=l36 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l37 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2360 400 0 0 {name=l38 sig_type=std_logic lab=TAIL}
-T {pair at 70 uA a side with MTAIL2, gm 1.06 mS at tt} 2380 440 0 0 0.2 0.2 {}
+T {matched to M1} 2380 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=M3A l=1u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=17.68p ad=17.68p ps=112.84u pd=112.84u}
