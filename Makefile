@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance clean
+.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings clean
 
 all: cells rtl
 
@@ -27,6 +27,10 @@ conversion-zero: setup all
 
 conversion-negative: setup all
 	INPUT_V=-0.25 signoff sim signoff/modulator.toml conversion --corner tt
+
+# each block's shortest bench at the crossing corners, outside CI
+crossings: setup all
+	tclsh scripts/crossings.tcl
 
 # the sign-off deck options against reltol 1e-4 at ss_cold, outside CI
 tolerance: setup all

@@ -7,6 +7,10 @@ equations. A second reading of the plan added cases 13 to 15. The table keeps ea
 its severity, the fix taken and the test or run that covers it. Where the covering part is not
 built yet, the row says so, and the part stands on signoff/pending.
 
+Wake-up, active current and power-down current now come from the conversion bench's first run,
+which starts from the same powered-down operating point as the wake bench did. The rows below that
+name the wake bench are covered by that run.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 12 26 18
@@ -116,6 +120,106 @@ built yet, the row says so, and the part stands on signoff/pending.
      - The wake bench starts from a DC operating point with EN low and the phases stopped. Every CMFB
        and bias node is defined in power-down by a PD switch.
      - wake bench (powerdown_ua, settle_us)
+
+Second round
+------------
+
+After the first transistor cut the plan changed in four places: StrongARM comparators with the
+estimator's summing plates reset to a level that gives the input pair overdrive, the conversion
+bench in two concurrent runs, the capacitor bench as the instrument for DC errors, and the CPU
+budgets from measured figures. One more review worked cases through the changed plan and the cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A second run that started from the powered-down operating point only repeated the first, so
+       no run woke from the state that a conversion leaves.
+     - blocks function after wake-up
+     - Run b converts until ten cycles past the release, powers down for three cycles and wakes to
+       convert again.
+     - conversion bench (the second error_pct) at every corner
+   * - 17
+     - A tolerance lever judged decision by decision is rejected by chance, since one decision
+       within 1 mV of its threshold flips at any tolerance.
+     - costs CI time
+     - Levers are judged at ss_cold against a reltol 1e-4 run on the rows' own figures (results
+       within 0.02% of full scale, swing within 5 mV).
+     - ``make tolerance``, recorded in doc/notes.rst
+   * - 18
+     - The CPU table did not fit 30 minutes, and signoff books a command bench as one core while
+       the conversion runs two simulations.
+     - costs CI time
+     - The cost of a cycle is cut first, the conversion counts as two cores, and the CI time is
+       recorded where it still misses.
+     - CI time and CPU time in README.md
+   * - 19
+     - One Cf unit left out of one side raises both charge gains by 7.1%, which calibration
+       absorbs, so a fault built that way is never caught.
+     - blocks the faults check
+     - The model's fault must be a slip that calibration within the legal pin ranges cannot undo,
+       shown by one model run before it is committed.
+     - not built yet (the model and its fault stand on signoff/pending)
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The settling script's missing-file test looked for any digit in the error's first line,
+       which names the path, so it failed in a checkout whose path holds a digit.
+     - makes CI depend on the clone's path
+     - The test checks that no settling_ns line is printed.
+     - tests/measure.test (script-2)
+   * - 21
+     - The narrow-pair fault counted as no catch, because a step that never entered the band
+       printed no settling figure.
+     - blocks the faults check
+     - A step not inside the band for the last tenth of its record prints the whole record after
+       its start, 47.8 ns in the ota bench, which fails the row.
+     - tests/measure.test (settling-7, settling-9, settling-10, script-6); the narrow-pair
+       [[fault]] entry
+   * - 22
+     - The modulator netlist held a 0 V source between the bias and stage 1 as a probe.
+     - ideal element in the product
+     - The source is gone. The conversion bench reads the bias output device's current.
+     - netlist/modulator.spice; conversion bench (settle_us)
+   * - 23
+     - The sinc2 clear was written twice.
+     - maintenance
+     - The state is one packed register whose clear is written once. The new module matched the
+       old one over 20,000 random cycles with random run and enable changes in Icarus, in a run
+       that is not part of the repository.
+     - conversion bench (error_pct, both results)
+   * - 24
+     - VCMI moves about 60 mV a phase and the virtual grounds sit near 0.29 V, which may starve the
+       input pair at ss_cold.
+     - may block gain at ss_cold
+     - None needed. With a PMOS pair the lower virtual grounds help the tail. The gain falls 3 dB
+       at an input common mode of 0.56 V at ss_cold, against 0.40 V at most in the step.
+     - ota bench (input headroom figure) at every corner
+   * - 25
+     - Each output common mode moves between 0.47 and 0.63 V inside a cycle, which with 0.225 V of
+       swing a side leaves little for the PMOS cascode at 1.08 V.
+     - costs gain in the transient peaks
+     - The causes are listed in doc/notes.rst. The OTA's output limit at 3 dB is 0.75 V at ss_cold
+       and 0.71 V at ss_hot, so the peaks lose gain for a few nanoseconds while the held outputs
+       stay inside the range. The integrator swing row judges the result.
+     - ota bench (output headroom figures); conversion bench (swing_v)
 
 Checked and holding in the first review: the signs and cycle indices of the analog and digital
 equations, the correction size (Cd/Cf) Vref = 2 Vref, the feedback factor of 0.23, the output

@@ -104,19 +104,66 @@ stack and the boosters regulate the folding nodes from an rppd reference.
 Comparator
 ----------
 
-A StrongARM latch missed the 3 ns decision budget at ss_cold (3.6 to 4.2 ns at 1 mV), because at
-1.08 V and 0 C both of its pairs are subthreshold while the latch stalls at mid-rail. The comparator
-was changed to a double-tail latch, which decides in 2.2 to 2.35 ns there. This departs from the
-StrongARM named in the block list, and stands on signoff/pending.
+A StrongARM latch of the first cut missed the 3 ns decision budget at ss_cold (3.6 to 4.2 ns at
+1 mV), because at 1.08 V and 0 C its NMOS input pair sat near threshold at the 0.55 V common mode
+while the latch stalled at mid-rail. The first cut fell back on a double-tail latch. Two changes
+brought the StrongARM back. The estimator's summing top plates now reset to VREFP (0.7 V) in P2E,
+both sides of both comparators alike, so the pair sees 0.15 V more common mode and the threshold
+does not depend on the reset level. A weak tail (1u/0.5u), a pair of 16u/0.5u and latch NMOS of
+4u/0.5u then decide in 2.12 ns at ss_cold through the summing network, and in 1.30 to 2.29 ns over
+the four corners (``signoff sim signoff/modulator.toml comparator_timing --corner CORNER``). Part of
+the old miss was sizing: the new devices decide in 1.78 ns at ss_cold with the pair at 0.55 V and
+0.4 mV of input, in a deck that is not part of the repository.
 
-A first double-tail version had a sigma of 17.6 mV from latch and hold-down mismatch. Larger
-hold-down and latch devices, a weaker latch tail and a narrow input tail brought it to the figures
-of the comparator bench.
+A first StrongARM sizing (tail 4u/0.13u, pair 8u/0.5u, latch 2u/0.13u) gave about 11.5 mV sigma
+over 10 samples through the network. The latch NMOS sit in series with the pair and their offset
+reaches the input almost undivided, so in a breakdown of the comparator alone they gave 6.3 mV of
+the 8.8 mV input sigma. The sizes above give 6.4 mV (high) and 6.9 mV (low) sigma over 30 samples.
 
 A 92 mV systematic offset came from uneven charge injection as the estimator bottom plates opened,
-because the reference switches were an NMOS on one side and a PMOS on the other. Identical
-transmission gates on every bottom plate, and top plates opened before the bottom-plate reset,
-removed it in the bench's own network.
+because the reference switches were an NMOS on one side and a PMOS on the other. Every reference
+plate now has the same gates as an A plate, and at the threshold the A and reference plates sit at
+mirrored voltages on the two sides, so their injection cancels. The weighting of u then depended
+on the gates too: with equal gates on the A and u plates it came out 0.8975 instead of 0.875
+(4.5 mV at u = 0.2 V), so the u gates are 7/8 of the A gates, which gives 0.866 to 0.901 over the
+corners.
+
+The quantizer decides on A2 itself, around 0.55 V. Its decision is due only at the digital path's
+next CLK rise, so it is clocked by P1DB, which rises with CLKC and stays high until after the next
+phi1 starts. It decides in 1.06 to 1.98 ns at 1 mV over the corners. In power-down P1DB is high and
+the quantizer rests in its evaluate state, which costs leakage only.
+
+The comparator bench runs the offset search at reltol 1e-3, which moves trip points by less than
+1 mV but shortens decision times by about 12% (2.09 against 2.36 ns at ss_hot). Decision times and
+the weighting of u therefore come from a bench of their own at the nominal corners and reltol 1e-4.
+Operating-point options (noopiter, gminsteps and latch nodesets) cut the operating point from 284
+to 63 iterations, and a 30-sample run from about 19 runs of 40 s to 203 CPU seconds.
+
+Correction taken back at the end of phi2
+----------------------------------------
+
+The first conversions erred upward by a gain error that grew with device speed (+0.68% at tt and
++1.22% at ff_hot, no offset). The capacitor bench found it at once: the correction's charge gain
+was 0.5966 V against 0.6 V at tt while the input's was 0.8763 against 0.875. Held outputs read
+before and after the end of phi2 showed the whole of it. After every high decision the held output
+moved by +4.3 mV at the fall of P2, and after every low decision by -4.3 mV, whatever the output
+level, so 0.72% of each correction came back. At the fall of P2 the Cd top-plate switch (16u)
+splits its channel charge between the virtual ground and the top plate according to what drives
+the two bottom halves. Without a decision one half rests on VREFN through an NMOS and the other on
+VREFP through a PMOS, on both sides alike. After a high decision both halves of one side sit on the
+PMOS (1.0 kOhm at ss_cold) and both of the other on the NMOS (0.53 kOhm), so the split differs
+between the sides. Runs of the bench's circuit at tt outside the repository gave 4.05 mV with the
+16u switch, 1.42 mV with 8u and 0.66 mV with the PMOS widened to match the NMOS. sc_network now has
+8u top-plate switches (0.18 ns with Cd at ss_cold, against a 0.5 ns budget) and 30u PMOS drivers
+(0.4 kOhm at ss_cold), and the rhigh of each steering gate is 5u long to keep a 1.5 ns edge with
+the larger gate. The capacitor bench then gives a ratio error of the input and correction gains of
+0.03% at tt, 0.09% at ff_hot and -0.02% at ss_cold (``signoff sim signoff/modulator.toml capacitor
+--corner CORNER``).
+
+The capacitor bench's first version read the held output at the end of phi2. The charge taken
+back lands after that instant, so the fit gave it to the next cycle, where it looked like a leak of
+1.5% a cycle and left 1.3 mV of rms residual. The bench reads the outputs 5 ns before the end of
+phi1, where the estimator reads them, and the residual is 0.01 mV.
 
 Operating point in power-down
 -----------------------------
@@ -135,6 +182,37 @@ evaluation. The clock generator's delays were chains of 19 dlygate4sd3 cells (0.
 whose slow internal stages added time points and devices. Seven delay cells, each loaded by a
 cap_cmim of 0.1 to 0.2 pF, give the same non-overlap and decision window at tt, and cut the time of
 a microsecond of the whole circuit by more than half.
+
+Amplifier margin
+----------------
+
+The first OTA settled in 36.7 ns at ss_hot against the 35 ns wanted before layout. The step decayed
+as one exponential of about 4.5 ns from 57 ns on, with the phi2 loop crossover at 34 MHz, so the
+small-signal time constant set it and not slewing. The CMFB capacitors were about 28% of the phi2
+load (44 MHz of crossover without them). They stay, so that the common-mode loop keeps its speed,
+and a second tail device (MTAIL2, 40 uA) takes the pair to 70 uA a side. The folding sinks grew to
+25 fingers, because at 0.19 V of drain voltage the 15-finger M3 mirrored about 13% below its ratio,
+which left 45 uA in the CMFB sink M4 and the outputs 12 mV above VCM. Settling is now 22.3 to
+30.0 ns and the phase margin 72.5 to 77.4 degrees over the corners, and each OTA draws about 260 uA.
+
+The output range of the OTA at ss_hot stays short of the full 0.45 V differential: the gain falls
+3 dB at 0.37 V, and is 56.0 dB at 0.45 V, because M6's output conductance rises steeply once its
+source-drain voltage falls below about 0.2 V at 100 C. Widening M5 to 64u (0.369 V), M6 to 96u/0.75u
+or 128u/1u with its replica (0.365 to 0.367 V), RVRF at 31u (0.370 V) and all PMOS mirrors at twice
+their width (0.378 V) did not move that edge, in runs of the ota bench outside the repository. The
+held outputs stay within about 0.33 V, so the loss of gain acts only in the transient peaks. At
+ss_cold the range is 0.45 V at 3 dB.
+
+The output common mode moves between about 0.47 and 0.63 V at tt in steps at the phase edges and is
+back within 3 mV of 0.545 V about 6 ns into each phase. In a six-cycle run of the ota bench circuit
+outside the repository the steps were: -70 mV at the start of phi1 (the next stage's Cs bottom
+plates, resting at VCMI, sample A1), +67 mV at the start of phi2 (the Cs and Cd top plates, charged
+to VCMI, join virtual grounds 0.06 V lower), -48 mV at P2D (the Cs bottom plates go from the input
+common mode to VCMI), -61 mV at the end of phi2 (the virtual-ground switches turn off) and +28 mV
+at the fall of P1D (the sampling gates open). The estimator plates, the Cd halves and the CMFB
+capacitors add little. Raising VCMI by 45 mV put the virtual grounds at 0.35 V but narrowed the
+excursion only from 160 to 145 mV, so VCMI was left as it is. The ota bench prints the input and
+output limits at which the gain falls 3 dB (headroom figures, with virtual grounds at 0.29 V).
 
 Amplifier benches
 -----------------

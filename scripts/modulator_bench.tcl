@@ -215,7 +215,7 @@ adrive [pd_d rst_d] [pd rst] driver
     file link -symbolic $link $model
 
     return [assemble $title $circuit [dict get $options stop] [dict get $options save] \
-        [dict get $options control] {set xtrtol=7}]
+        [dict get $options control] {set xtrtol=5}]
 }
 
 # Transient options of the whole-circuit decks. DECK_OPTIONS replaces them for the
@@ -226,8 +226,10 @@ proc modulator_bench::options {} {
         return ".options $env(DECK_OPTIONS)"
     }
     # A charge tolerance of 1e-13 C, ten times the default, floors the local error of the small
-    # nodes that set most of the steps at the phase edges.
-    return ".options method=gear reltol=1e-3 chgtol=1e-13 klu"
+    # nodes that set most of the steps at the phase edges. Alone it let the comparators start
+    # regenerating on 0.2 ns steps, and at ss_cold both conversion runs then stopped with
+    # timestep too small. A truncation tolerance of 5 instead of 7 keeps those steps short.
+    return ".options method=gear reltol=1e-3 chgtol=1e-13 trtol=5 klu"
 }
 
 # A whole deck: the signoff header and netlist, the project's netlists, the kit cells that
