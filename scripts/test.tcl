@@ -1,4 +1,4 @@
-# what CI runs: the measurement tests, then the sign-off of the whole configuration
+# what CI runs: the measurement tests, then the sign-off of each configuration
 
 set passed 0
 set failed 0
@@ -31,13 +31,17 @@ if {[regexp -line {^(\d+) passed, (\d+) failed$} $output -> ok bad]} {
     incr failed
 }
 
-# sign-off
-puts "signoff run signoff/modulator.toml"
-set verdict [run signoff run signoff/modulator.toml]
-if {$verdict == 0} {
-    incr passed
-} else {
-    incr failed
+# sign-off of every configuration; the limits files are included by them
+foreach configuration [lsort [glob signoff/*.toml]] {
+    if {[string match *.limits.toml $configuration]} {
+        continue
+    }
+    puts "signoff run $configuration"
+    if {[run signoff run $configuration] == 0} {
+        incr passed
+    } else {
+        incr failed
+    }
 }
 
 puts "\nsignoff/pending:"
