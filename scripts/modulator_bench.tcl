@@ -225,11 +225,12 @@ proc modulator_bench::options {} {
     if {[info exists env(DECK_OPTIONS)] && $env(DECK_OPTIONS) ne ""} {
         return ".options $env(DECK_OPTIONS)"
     }
-    # A charge tolerance of 1e-13 C, ten times the default, floors the local error of the small
-    # nodes that set most of the steps at the phase edges. Alone it let the comparators start
-    # regenerating on 0.2 ns steps, and at ss_cold both conversion runs then stopped with
-    # timestep too small. A truncation tolerance of 5 instead of 7 keeps those steps short.
-    return ".options method=gear reltol=1e-3 chgtol=1e-13 trtol=5 klu"
+    # A charge tolerance five times the default floors the local error of the small nodes that
+    # set most of the steps at the phase edges. At 1e-13 C the comparators and the clock
+    # generator's delay nodes at ss_cold were taken on 0.2 ns steps, and conversion runs stopped
+    # there with timestep too small. A truncation tolerance of 5 instead of 7 keeps those steps
+    # short.
+    return ".options method=gear reltol=1e-3 chgtol=5e-14 trtol=5 klu"
 }
 
 # A whole deck: the signoff header and netlist, the project's netlists, the kit cells that
@@ -306,13 +307,19 @@ proc modulator_bench::simulate {runs} {
         set channel [open $log r]
         set text [read $channel]
         close $channel
-        foreach pattern {
-            {(?n)^Error[: ].*$}
-            {(?n)^.*[Tt]imestep too small.*$}
-            {(?n)^.*simulation\(s\) aborted.*$}
-            {(?n)^.*[Ss]ingular matrix.*$}
-        } {
-            if {[regexp $pattern $text line]} {
+        # A singular matrix while the operating point is searched is what starts ngspice's gmin
+        # stepping, so only the transient after the initial solution is held to it.
+        set start [string first "Initial Transient Solution" $text]
+        if {$start < 0} {
+            lappend failures "$name: ngspice gave no initial transient solution, see $log"
+            continue
+        }
+        foreach {pattern part} [list \
+            {(?n)^Error[: ].*$} $text \
+            {(?n)^.*[Tt]imestep too small.*$} $text \
+            {(?n)^.*simulation\(s\) aborted.*$} $text \
+            {(?n)^.*[Ss]ingular matrix.*$} [string range $text $start end]] {
+            if {[regexp $pattern $part line]} {
                 lappend failures "$name: ngspice reported \"[string trim $line]\", see $log"
                 break
             }
