@@ -183,6 +183,119 @@ whose slow internal stages added time points and devices. Seven delay cells, eac
 cap_cmim of 0.1 to 0.2 pF, give the same non-overlap and decision window at tt, and cut the time of
 a microsecond of the whole circuit by more than half.
 
+The first cut's deck then needed about 1,500 Newton iterations a cycle, five a time point, and
+device evaluation was still 85% of the time. The levers were tried on the first 3 us of that deck
+at tt (landed circuit, one thread a run) and again on the first 4.5 us of run a with the StrongARM
+comparators. Iteration counts, which do not depend on the machine's load, are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck options (gear, reltol 1e-3 unless given)
+     - Iterations
+     - Decisions
+   * - landed options
+     - 45.3 k
+     - reference
+   * - KLU, abstol 1e-10, vntol 1e-5
+     - 44.1 k
+     - same
+   * - KLU, the unit capacitors of each group merged into one instance
+     - 45.2 k
+     - same
+   * - KLU, itl4 30
+     - 45.3 k
+     - same
+   * - KLU, 10 ns largest step
+     - 44.0 k
+     - same
+   * - KLU, xtrtol 14
+     - 35.7 k
+     - one quantizer decision differs
+   * - KLU, chgtol 1e-13
+     - 28.7 k
+     - one quantizer decision differs
+   * - KLU, chgtol 1e-12
+     - 18.3 k
+     - both comparators of a stage fire in 6 of 11 cycles
+   * - KLU, chgtol 1e-13, xtrtol 14
+     - 28.6 k
+     - both comparators of a stage fire in 3 of 11 cycles
+   * - StrongARM comparators, KLU, chgtol 1e-13
+     - 37.8 k
+     - reference
+   * - the same with a 5 ns largest step
+     - 35.9 k
+     - same
+   * - the same with reltol 2e-3
+     - 34.5 k
+     - same
+   * - the same with chgtol 3e-13
+     - 30.2 k
+     - a low decision at +0.25 V input
+   * - the same with the digital path replaced by sources
+     - 37.0 k
+     - not compared
+
+The charge tolerance sets the local error floor of every small node, and the comparators'
+regeneration is what a loose floor breaks first: at 1e-12 C both estimators of a stage fired in the
+same cycle. Removing the d_cosim digital path saved 2% of the iterations, so the coupling is not
+the cost.
+
+The levers were judged at ss_cold against a reltol 1e-4 run on what the rows read, on the circuit of
+that time (the circuit before the OTA was resized), both runs of the conversion bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck options (gear, KLU)
+     - Result, run a (V)
+     - Result, run b (V)
+     - swing_v (V)
+     - CPU, run a and b (min)
+   * - reltol 1e-4
+     - 0.249765
+     - 0.249765
+     - 0.4377
+     - 80 and 97
+   * - reltol 1e-3, chgtol 1e-13, trtol 5
+     - 0.249812
+     - 0.249812
+     - 0.4257
+     - 33 and 37
+   * - reltol 1e-3
+     - not run
+     - 0.249742
+     - 0.4303
+     - 39 (run b)
+
+The results agree within 0.008% of full scale. The swing does not meet the 5 mV criterion, and no
+tolerance did: the decision sequences part after a decision near its threshold, and the largest
+held output of the sequence differs (0.3076 V in the reference, 0.2980 V with chgtol 1e-13). The
+peak above the largest held output is 0.130 V in the reference, 0.128 V with chgtol 1e-13 and
+0.128 V with the default charge tolerance, so the transient itself is resolved.
+
+Timestep too small
+------------------
+
+The first cut's conversions stopped at ss_cold (23.3 us, at node vcm) and ss_hot (19.96 us) with
+reltol 1e-3 and no KLU. The runs of the tolerance study showed the same kind of stop, always with
+"cause unrecorded", which ngspice reports when no node but a device's own convergence test fails,
+so that every step is cut down to 2.5e-21 s.
+
+- chgtol 1e-13, trtol 7: both runs at ss_cold stopped (11.45 and 11.15 us), 53 ns into a cycle,
+  while the five comparators began to regenerate on 0.19 ns steps. A limit of 50 iterations a
+  point did not help, rshunt 1e11 stopped sooner, and without KLU the operating point failed at
+  ss_cold. trtol 5, chgtol 5e-14 and reltol 5e-4 each ran past that point.
+- chgtol 1e-13, trtol 5: a later circuit stopped at 3.35 us at ss_cold in run b, 51.6 ns into a
+  cycle, while the clock generator's delay node AN3 fell through mid-rail. chgtol 5e-14 ran past
+  it. The steering gates then still had rhigh resistors, whose model warned at every step that
+  their voltage exceeded its vmax.
+
+So the stops follow the step size at fast regenerative or mid-rail transitions at ss_cold, where
+Newton fails once and then fails at every smaller step. No circuit fault was found behind them.
+The decks use trtol 5, chgtol 5e-14 and KLU, and the steering resistors are gone.
+
 Amplifier margin
 ----------------
 
@@ -241,8 +354,9 @@ d_cosim outputs start low at the operating point, which left PD low with EN low.
 out the complements of PD and RST, and a digital inverter in the deck restores them, so the
 operating point is the powered-down one.
 
-ngspice lowers trtol to 1 as soon as an XSPICE device is present. The decks set xtrtol to 7, which
-gave the same decisions over 26 cycles with a third fewer time points.
+ngspice lowers trtol to 1 as soon as an XSPICE device is present. The decks first set xtrtol to 7,
+which gave the same decisions over 26 cycles with a third fewer time points, and now set it to 5
+with trtol (see Timestep too small).
 
 read_slang rejected a reset condition of two terms under an asynchronous reset. The condition was
 split into the asynchronous clear and a synchronous one.
@@ -320,16 +434,9 @@ run with reltol 1e-3 to fit the run into an hour. The tool facts recommend gear 
 reltol 1e-4 against such stops, which would cost about 1.3 times the CPU time.
 
 The planted fault that narrows the OTA input pair leaves the step unsettled at the end of phi2. The
-ota bench then prints no settling figure, and signoff counts a run without a figure as no catch. A
-second fault, the second cascode's gate taken from the first side's gain booster, lowers the DC
-gain to 46.7 dB at tt and is aimed at the gain row.
+ota bench then printed no settling figure, and signoff counted a run without a figure as no catch.
+A step that is not inside the band for the last tenth of its record now prints the whole record
+after its start (47.8 ns in the ota bench), which fails the row, so the fault is caught (ota bench
+at tt on a patched copy: 47.8 ns and 59.1 dB). A second fault, the second cascode's gate taken from
+the first side's gain booster, lowers the DC gain to 46.6 dB at tt and is aimed at the gain row.
 
-Simulation time
-~~~~~~~~~~~~~~~
-
-The whole circuit has 730 transistors: the clock generator 150, the five comparators 180, the two
-capacitor networks 240, the two OTAs 124 and the bias 28. A cycle takes about 750 time points,
-most of them in bursts of about 17 ps steps at the phase edges, and a point costs 15 to 20 ms,
-almost all of it in device evaluation. A conversion run of 310 cycles therefore takes about an hour
-of CPU a corner and a wake run of 60 cycles about 10 minutes, against budgets of 10 and 5 minutes.
-The sign-off run took 60 minutes on 8 cores, with the four conversion corners in parallel.
