@@ -130,8 +130,14 @@ corners.
 
 The quantizer decides on A2 itself, around 0.55 V. Its decision is due only at the digital path's
 next CLK rise, so it is clocked by P1DB, which rises with CLKC and stays high until after the next
-phi1 starts. It decides in 1.06 to 1.98 ns at 1 mV over the corners. In power-down P1DB is high and
-the quantizer rests in its evaluate state, which costs leakage only.
+phi1 starts. It decides in 1.06 to 1.98 ns at 1 mV over the corners.
+
+In power-down P1DB is high, and the quantizer first rested in its evaluate state. A2P and A2N are
+equal there, so the latch sat at its balance point, and CI's conversion run at ff_hot read a
+power-down current of 182.9 uA against 5 uA (84 uA in the latch tail, 45 uA in each output
+inverter). The quantizer is now clocked by NOR(P1D, PD), which is P1DB while converting and low in
+power-down, so the latch rests in precharge. The operating point of the powered-down modulator at
+ff_hot then draws 2.40 uA.
 
 The comparator bench runs the offset search at reltol 1e-3, which moves trip points by less than
 1 mV but shortens decision times by about 12% (2.09 against 2.36 ns at ss_hot). Decision times and

@@ -18,8 +18,10 @@ xstage1 VDDA VSS INP INN a1p a1n VCM vcmi VREFP VREFN ibp1 ibn1
 xstage2 VDDA VSS a1p a1n a2p a2n VCM vcmi VREFP VREFN ibp2 ibn2
 + p1 p1b p2 p2b p1d p1db p2d p2db clkc p2e p2eb rst_a pd_a E2HI E2LO stage
 
-* quantizer on A2
-xquant VDDA VSS a2p a2n p1db p1 Q comparator
+* quantizer on A2, clocked by P1DB but held in precharge in power-down: A2P and A2N are equal
+* there, and a latch left evaluating sits at its balance point and draws 84 uA (ff_hot)
+xqclk qclk p1d pd_a VDDA VSS sg13g2_nor2_1
+xquant VDDA VSS a2p a2n qclk p1 Q comparator
 
 * phase and bias lines across both stages, estimated
 xwire_p1 p1 VSS cparasitic C=40f
