@@ -1,5 +1,8 @@
 estimator comparator offsets through the sc_network summing plates
 .options method=gear
+* 1 TOhm from every node to ground (1 pA at 1 V): without it the operating point of the network
+* at ss_cold failed in gmin, source and transient stepping
+.options rshunt=1e12
 
 vsupply vdd 0 {vdd}
 
@@ -110,7 +113,9 @@ foreach side 1 -1
       alter vap dc = $&level
       let level = 0.55 - mid / 2
       alter van dc = $&level
-      tran 1n 13.2n 0 1n
+      * steps of at most 0.2 ns through the decision: a sample regenerating from near its trip
+      * point stopped with timestep too small on 1 ns steps
+      tran 0.1n 13.2n 0 0.2n
       let runs = runs + 1
       let half = 0.5 * maximum(v(clkc))
       if $side > 0

@@ -1,5 +1,8 @@
 estimator comparator and quantizer decision times through the sc_network summing plates
 .options method=gear
+* 1 TOhm from every node to ground (1 pA at 1 V): without it the operating point of the network
+* at ss_cold failed in gmin, source and transient stepping
+.options rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vhigh vddh 0 {vdd}

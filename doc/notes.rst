@@ -302,6 +302,18 @@ So the stops follow the step size at fast regenerative or mid-rail transitions a
 Newton fails once and then fails at every smaller step. No circuit fault was found behind them.
 The decks use trtol 5, chgtol 5e-14 and KLU, and the steering resistors are gone.
 
+The block benches met the same kind of stop once the steering gates drove their drivers directly
+(CI run on that commit). The ota bench at ss_cold found no operating point for its transient in
+gmin, source or transient stepping and ran into signoff's 30-minute limit. The comparator_timing
+bench at ss_cold ended with NaN at every node of the network, and the 15th mismatch sample of the
+comparator bench at tt stopped with timestep too small at node vcm, 1.05 ns after CLKC rose, with
+its input at the nominal trip point. The network of the commit before (window gate and 1 um
+steering resistors) gave the same operating-point failures, and the one before the window gate
+gave none. rshunt 1e12 in the three benches gives every operating point, and steps of at most
+0.2 ns through the comparator bench's decision pass sample 15 (a 0.1 ns limit, reltol 1e-4 and
+trapezoidal integration each passed it too). Over 30 samples at tt that bench then read 3-sigma
+offsets of -13.1 mV (high comparator) and 24.3 mV (low comparator) in 7.4 CPU-minutes.
+
 Amplifier margin
 ----------------
 
