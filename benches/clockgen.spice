@@ -32,6 +32,10 @@ xl6 clkc vdd clkload
 
 .control
 save v(p1) v(p2) v(p1d) v(p2d) v(p1b) v(p2b) v(clkc) v(p2e) v(p2eb) v(p1db) v(p2db) i(vsupply)
+
+* straight to gmin stepping: at ss with typical passives the direct Newton iteration
+* ended with NaN at every node, and every stepping method then failed
+option noopiter
 tran 50p 600n
 let half = 0.5 * maximum(v(p1))
 

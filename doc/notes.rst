@@ -314,6 +314,11 @@ gave none. rshunt 1e12 in the three benches gives every operating point, and ste
 trapezoidal integration each passed it too). Over 30 samples at tt that bench then read 3-sigma
 offsets of -13.1 mV (high comparator) and 24.3 mV (low comparator) in 7.4 CPU-minutes.
 
+The clock generator bench found no operating point at ss with typical passives (a crossing corner),
+0 C or 1 C alike. Its direct Newton iteration ended with NaN at every node, clk and pd included, and
+gmin, source and transient stepping then failed too. With noopiter, which goes straight to gmin
+stepping, the operating point is found, and the phases at ss_cold and tt are unchanged.
+
 Amplifier margin
 ----------------
 

@@ -21,12 +21,17 @@ set results [open build/crossings/results.txt w]
 set failed 0
 foreach {bench corner} $runs {
     set status [catch {exec signoff sim $configuration $bench --corner $corner 2>@1} output]
-    set figures [lsearch -all -inline -regexp [split $output \n] "^$bench $corner: \\w+=\\S+(, \\w+=\\S+)*\$"]
+    set figures [lsearch -all -inline -regexp [split $output \n] "^$bench $corner: \\w+=\\S+(, \\w+=\\S+)*( and \\d+ more)?\$"]
     if {$status || [llength $figures] != 1} {
         incr failed
         set line "$bench $corner: FAILED: [lindex [split [string trim $output] \n] 0]"
     } else {
         set line [lindex $figures 0]
+    }
+
+    # each row judged at the corner, met or missed
+    foreach row [lsearch -all -inline -regexp [split $output \n] {^row \w+, }] {
+        append line "\n    $row"
     }
     puts $line
     puts $results $line
