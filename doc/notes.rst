@@ -317,7 +317,7 @@ offsets of -13.1 mV (high comparator) and 24.3 mV (low comparator) in 7.4 CPU-mi
 The clock generator bench found no operating point at ss with typical passives (a crossing corner),
 0 C or 1 C alike. Its direct Newton iteration ended with NaN at every node, clk and pd included, and
 gmin, source and transient stepping then failed too. With noopiter, which goes straight to gmin
-stepping, the operating point is found at that corner and at the four sign-off corners.
+stepping, the operating point is found at that corner and at tt, ss_cold and ff_hot.
 
 Amplifier margin
 ----------------
