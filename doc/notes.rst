@@ -319,6 +319,88 @@ The clock generator bench found no operating point at ss with typical passives (
 gmin, source and transient stepping then failed too. With noopiter, which goes straight to gmin
 stepping, the operating point is found at that corner and at tt, ss_cold and ff_hot.
 
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at ten crossings of the sign-off corners,
+on the schematic of commit b28a18b (61 CPU-minutes, one run at a time). All 48 runs gave their
+figures and every row they judge was met. The whole lines are in build/crossings/results.txt of
+such a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA gain (dB), PM (deg), settling (ns)
+     - Decision, quantizer (ns)
+     - Capacitor gain error (%)
+     - Non-overlap, CLKC width (ns)
+     - Transmission gate (kOhm)
+   * - ss, 1.08 V, 0 C, typical passives
+     - 65.7, 76.6, 21.6
+     - 2.12, 1.78
+     - -0.040
+     - 3.22, 10.1
+     - 51.0
+   * - ss, 1.08 V, 100 C, typical passives
+     - 63.1, 76.9, 24.9
+     - 2.33, 1.98
+     - -0.036
+     - 3.33, 10.3
+     - 13.8
+   * - ff, 1.08 V, 100 C, bcs passives
+     - 63.4, 73.3, 20.6
+     - 1.63, 1.35
+     - -0.082
+     - 2.06, 6.11
+     - 3.33
+   * - ss, 1.08 V, 0 C, bcs passives
+     - 65.8, 77.1, 19.8
+     - 2.12, 1.78
+     - -0.063
+     - 3.07, 9.52
+     - 51.0
+   * - ss, 1.08 V, 100 C, bcs passives
+     - 62.4, 76.7, 22.9
+     - 2.30, 1.98
+     - -0.050
+     - 3.18, 9.70
+     - 13.8
+   * - ff, 1.32 V, 100 C, wcs passives
+     - 65.7, 72.2, 23.1
+     - 1.31, 1.06
+     - 0.061
+     - 1.65, 4.96
+     - 1.60
+   * - sf, 1.08 V, 0 C
+     -
+     - 1.76, 1.51
+     -
+     - 2.57, 7.62
+     - 10.3
+   * - fs, 1.08 V, 0 C
+     -
+     - 1.69, 1.43
+     -
+     - 2.50, 8.17
+     - 13.5
+   * - sf, 1.32 V, 100 C
+     -
+     - 1.51, 1.25
+     -
+     - 1.89, 5.56
+     - 2.25
+   * - fs, 1.32 V, 100 C
+     -
+     - 1.43, 1.20
+     -
+     - 1.86, 5.83
+     - 2.07
+
+The start-up bench met its row at the six crossings of process and passives, with the bias within
+1% at the end of the ramp. The transmission gate's 51 kOhm at slow and cold devices is the worst
+switch resistance anywhere, and the settling rows include it.
+
 Amplifier margin
 ----------------
 
