@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion clean
+.PHONY: all setup cells rtl test conversion layout clean
 
 all: cells rtl
 
@@ -31,6 +31,22 @@ rtl: build/rtl/digital_path.vvp
 build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota.gds build/layout/ota.spice
+
+# the drawn cell's reference netlist leaves out the schematic's estimated wire loads,
+# which the extracted capacitance replaces
+build/layout/%.spice: build/cells/%.spice
+	@mkdir -p $(@D)
+	grep -v ' cparasitic ' $< >$@
+
+build/layout/ota.gds: layout/stage.tcl layout/pcell.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
+	@! grep -a 'Error parsing' $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

@@ -1,0 +1,436 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out $root/build/layout
+file mkdir $out
+cd $out
+
+# ota devices: name type total width, length, fingers, units, then drain gate source bulk
+# a matched pair shares a group letter; its units are placed ABBA with a dummy at each end
+set ota_rows {
+    {nmos 1.2 {
+        {M3A n 60 1 16 4 {FN IBN VSS VSS} a}
+        {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
+        {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
+        {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
+        {MBN n 12 1 3 1 {IBN IBN VSS VSS}}
+        {MVCP1 n 12 1 3 1 {VCP IBN VSS VSS}}
+        {MB0C n 2 1 1 1 {BD0 BD0 VSS VSS}}
+        {MB0D n 2 1 1 1 {GA BD0 VSS VSS}}
+        {MB1C n 2 1 1 1 {BD1 BD1 VSS VSS}}
+        {MB1D n 2 1 1 1 {GB BD1 VSS VSS}}
+        {MPD3 n 1 0.13 1 1 {IBN PD VSS VSS}}
+        {MPD4 n 1 0.13 1 1 {GA PD VSS VSS}}
+        {MPD7 n 1 0.13 1 1 {GB PD VSS VSS}}
+        {MPD5 n 1 0.13 1 1 {CMSENSE PD VSS VSS}}
+        {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
+    }}
+    {nmos 1.2 {
+        {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
+        {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
+    }}
+    {pmos 2.0 {
+        {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
+        {M6B p 32 0.5 4 2 {VOP VCP SP VDD} a}
+        {MVCP2 p 8 0.5 1 1 {VCP VCP XCP VDD}}
+        {MVCP3 p 2 1 1 1 {XCP VCP VDD VDD}}
+        {MB0A p 2 0.5 1 1 {GA FN BT0 VDD}}
+        {MB0B p 2 0.5 1 1 {BD0 VRF BT0 VDD}}
+        {MB1A p 2 0.5 1 1 {GB FP BT1 VDD}}
+        {MB1B p 2 0.5 1 1 {BD1 VRF BT1 VDD}}
+        {MPD1 p 1 0.13 1 1 {IBP PDB VDD VDD}}
+        {MPD2 p 1 0.13 1 1 {VCP PDB VDD VDD}}
+    }}
+    {pmos 2.0 {
+        {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
+        {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
+        {MBP p 20 1 4 1 {IBP IBP VDD VDD}}
+        {MVRF1 p 20 1 4 1 {VRF IBP VDD VDD}}
+        {MB0T p 10 1 2 1 {BT0 IBP VDD VDD}}
+        {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
+    }}
+    {pmos 2.0 {
+        {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
+        {M2 p 64 0.4 8 4 {FP VIN TAIL TAIL} a}
+        {MTAIL p 200 1 40 5 {TAIL IBP VDD VDD}}
+    }}
+}
+
+# cmfb switched capacitors: one branch per output and phase, sampling cap and its six switches
+# name: cap top, cap bottom, output, phase to output, its complement, reset phase, its complement
+set cmfb_branches {
+    {S0P CB0P CT0P VOP P2 P2B P1 P1B}
+    {S0N CB0N CT0N VON P2 P2B P1 P1B}
+    {S1P CB1P CT1P VOP P1 P1B P2 P2B}
+    {S1N CB1N CT1N VON P1 P1B P2 P2B}
+}
+set cmfb_switch {nmos 1 0.13 pmos 2 0.13}
+set cmfb_cap 5.77
+set sense_cap 8.16
+set vref_resistor {0.5 40}
+
+proc cmfb_rows {} {
+    global cmfb_branches cmfb_switch cmfb_cap sense_cap vref_resistor
+    lassign $cmfb_switch - nwidth length - pwidth
+    set switches {}
+    set caps [list [list XCC1 cap $sense_cap CMSENSE VOP] [list XCC2 cap $sense_cap CMSENSE VON]]
+    foreach branch $cmfb_branches {
+        lassign $branch name top bottom output phase phase_bar reset reset_bar
+        lappend switches [list X${name}ON n $nwidth $length 1 1 [list $bottom $phase $output VSS]]
+        lappend switches [list X${name}OP p $pwidth $length 1 1 [list $bottom $phase_bar $output VDD]]
+        lappend switches [list X${name}RN n $nwidth $length 1 1 [list $bottom $reset VCM VSS]]
+        lappend switches [list X${name}RP p $pwidth $length 1 1 [list $bottom $reset_bar VCM VDD]]
+        lappend switches [list X${name}C n $nwidth $length 1 1 [list $top $phase CMSENSE VSS]]
+        lappend switches [list X${name}B n $nwidth $length 1 1 [list $top $reset IBN VSS]]
+        lappend caps [list XC$name cap $cmfb_cap $top $bottom]
+    }
+    lappend switches {XPD inverter PD PDB}
+    lappend caps [list XRVRF resistor {*}$vref_resistor {VSS VRF}]
+    return [list [list mixed 2.0 $switches] [list mixed 2.0 $caps]]
+}
+lappend ota_rows {*}[cmfb_rows]
+
+set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
+
+# sc_network capacitor array: unit sizes and, per side, unit counts of each capacitor
+set array_unit 5.77
+set array_side {CF 8 CDA 8 CDB 8 CS 7}
+set estimator_unit 2.6
+set estimator_caps {CA 8 CU 7 CR 4}
+set estimator_networks {HP HN LP LN}
+
+# wiring pitches in um
+set stub_pitch 0.6
+set track_pitch 0.6
+set trunk_pitch 0.8
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# terminal: via1 on each m1 pad, an m2 strap through them to the column, via2 there
+proc terminal {net column ybot ytop pads} {
+    global stubs row
+    set left [expr {$column - 0.15}]
+    set right [expr {$column + 0.15}]
+    foreach pad $pads {
+        lassign $pad x1 x2
+        rect via1 $x1 $ybot $x2 $ytop
+        if {$x1 < $left} {set left $x1}
+        if {$x2 > $right} {set right $x2}
+    }
+    set short [expr {0.16 / ($ytop - $ybot) - ($right - $left)}]
+    if {$short > 0} {set left [expr {$left - $short}]}
+    rect metal2 $left $ybot $right $ytop
+    rect via2 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] $ytop
+    lappend stubs($row) [list $net $column $ybot metal3]
+}
+
+# generated device cells are cached by their parameters
+proc device_cell {type width length fingers} {
+    global cells
+    set key "$type $width $length $fingers"
+    if {![info exists cells($key)]} {
+        set name [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $width l $length nf $fingers \
+            guard 1 topc 1 botc 1 full_metal 1 conn_gates 1 doports 1 \
+            viasrc 0 viadrn 0 viagate 0]
+        load $name
+        select top cell
+        set bbox [box values]
+        if {$fingers == 1} {set first D; set second S} else {set first D0; set second S1}
+        findlabel $first
+        lassign [box values] x0 yc
+        findlabel $second
+        set pitch [expr {[lindex [box values] 0] - $x0}]
+        set cells($key) [list $name $bbox $x0 $yc $pitch]
+    }
+    return $cells($key)
+}
+
+# place one device with its left edge at x in the current row and wire its terminals to stub columns
+proc place_device {instance type width length fingers nets x} {
+    global top row rowy rowtop cells
+    lassign [device_cell $type $width $length $fingers] name bbox x0 yc pitch
+    load $top
+    lassign $bbox bx1 by1 bx2 by2
+    set last [expr {$x0 + $fingers * $pitch}]
+    set cb [expr {$last + 0.51}]
+    set cs [expr {$cb - 0.6}]
+    set cd [expr {$cb - 1.2}]
+    set cg [expr {$cb - 1.8}]
+    set left [expr {min($bx1, $cg - 0.3)}]
+    set ox [snap [expr {$x - $left}]]
+    set oy [snap [expr {$rowy - $by1}]]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${ox}um ${oy}um
+    identify $instance
+    set top_of_cell [expr {$oy + $by2}]
+    if {$top_of_cell > $rowtop} {set rowtop $top_of_cell}
+
+    lassign $nets drain gate source bulk
+    set bottom [expr {$oy + $yc - $width / 2.0}]
+    set sources {}
+    set drains {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$ox + $x0 + $k * $pitch}]
+        set pad [list [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
+        if {$k % 2} {lappend sources $pad} else {lappend drains $pad}
+    }
+    terminal $source [expr {$ox + $cs}] [expr {$bottom + 0.07}] [expr {$bottom + 0.37}] $sources
+    if {$width < 2} {set dy 0.58} else {set dy 0.67}
+    terminal $drain [expr {$ox + $cd}] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
+    set gx [expr {$ox + $x0 + $pitch / 2.0}]
+
+    # the lower gate contact alone is under the metal1 minimum area at 0.13 um
+    rect metal1 [expr {$gx - 0.3}] [expr {$bottom - 0.3}] [expr {$gx + 0.3}] [expr {$bottom - 0.14}]
+    set gy [expr {$bottom + $width + 0.115}]
+    terminal $gate [expr {$ox + $cg}] $gy [expr {$gy + 0.21}] [list [list [expr {$gx - 0.15}] [expr {$gx + 0.15}]]]
+
+    # bulk tap on the right edge of the guard ring
+    set tx [expr {$ox + $last + 0.36}]
+    set ty [expr {$bottom + $width}]
+    terminal $bulk [expr {$ox + $cb}] [expr {$ty - 0.5}] $ty [list [list $tx [expr {$tx + 0.3}]]]
+    return [expr {$ox + max($bx2, $cb + 0.3)}]
+}
+
+proc place_cell {name x} {
+    global top rowy rowtop
+    load $name
+    select top cell
+    set bbox [box values]
+    load $top
+    lassign $bbox bx1 by1 bx2 by2
+    set ox [snap [expr {$x - $bx1}]]
+    set oy [snap [expr {$rowy - $by1}]]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${ox}um ${oy}um
+    if {$oy + $by2 > $rowtop} {set rowtop [expr {$oy + $by2}]}
+    return [list $ox $oy $bbox]
+}
+
+# mim capacitor: bottom plate up on metal5 at its left edge, top plate up on TopMetal1 at its middle
+proc place_cap {instance size top_net bottom_net x} {
+    global stubs row
+    set name [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 1]
+    lassign [place_cell $name $x] ox oy bbox
+    identify $instance
+    lassign $bbox bx1 by1 bx2 by2
+    set left [expr {$ox + $bx1}]
+    set high [expr {$oy + $by2}]
+    lappend stubs($row) [list $bottom_net [expr {$left + 0.3}] [expr {$high - 0.3}] metal5]
+    lappend stubs($row) [list $top_net [expr {$ox + ($bx1 + $bx2) / 2.0}] [expr {$high - 1.2}] metal6]
+    return [expr {$ox + $bx2}]
+}
+
+# kit inverter read from its gds; pin shapes from its lef
+proc place_inverter {instance input output x} {
+    global stubs row
+    lassign [place_cell sg13g2_inv_1 [expr {$x + 1.4}] ] ox oy
+    identify $instance
+    terminal $input [expr {$ox - 0.45}] [expr {$oy + 1.535}] [expr {$oy + 1.835}] [list [list [expr {$ox + 0.32}] [expr {$ox + 0.615}]]]
+    terminal $output [expr {$ox - 1.05}] [expr {$oy + 2.5}] [expr {$oy + 2.8}] [list [list [expr {$ox + 0.855}] [expr {$ox + 1.085}]]]
+    terminal VDD [expr {$ox + 1.15}] [expr {$oy + 3.63}] [expr {$oy + 3.93}] [list [list [expr {$ox + 1.0}] [expr {$ox + 1.3}]]]
+    terminal VSS [expr {$ox + 1.75}] [expr {$oy - 0.15}] [expr {$oy + 0.15}] [list [list [expr {$ox + 1.0}] [expr {$ox + 1.3}]]]
+    return [expr {$ox + 2.0}]
+}
+
+# rppd from the kit's klayout pcell: magic's own generator leaves EXTBlock out of the gds
+proc place_resistor {instance width length ends x} {
+    global env root
+    set name [string map {. p} rppd_w${width}_l${length}]
+    set file $name.gds
+    set ::env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+    exec klayout -zz -r $root/layout/pcell.py -rd device=rppd -rd name=$name \
+        -rd "params=w=${width}u l=${length}u b=0" -rd out=$file
+    gds read $file
+    lassign [place_cell $name $x] ox oy
+    identify $instance
+    lassign $ends low high
+    set pad [list [list [expr {$ox + 0.02}] [expr {$ox + $width - 0.02}]]]
+    set middle [expr {$ox + $width / 2.0}]
+    terminal $low [expr {$middle + 0.75}] [expr {$oy - 0.43}] [expr {$oy - 0.13}] $pad
+    terminal $high [expr {$middle - 0.75}] [expr {$oy + $length + 0.13}] [expr {$oy + $length + 0.43}] $pad
+    return [expr {$ox + $width + 1.0}]
+}
+
+# matched groups: units of the two devices placed ABBA ABBA with dummies at the ends
+proc place_group {pair type gap x} {
+    lassign $pair first second
+    lassign $first name_a - width length fingers units nets_a
+    lassign $second name_b - - - - - nets_b
+    set unit_width [expr {double($width) / $fingers}]
+    set unit_fingers [expr {$fingers / $units}]
+    if {$type eq "n"} {set rail VSS} else {set rail VDD}
+    set dummy [list $rail $rail $rail $rail]
+    set x [place_device D${name_a}L $type $unit_width $length 1 $dummy $x]
+    set order {}
+    for {set k 0} {$k < $units} {incr k} {
+        if {$k % 2} {lappend order b a} else {lappend order a b}
+    }
+    set count(a) 0
+    set count(b) 0
+    foreach side $order {
+        if {$side eq "a"} {set name $name_a; set nets $nets_a} else {set name $name_b; set nets $nets_b}
+        set x [place_device ${name}_$count($side) $type $unit_width $length $unit_fingers $nets [expr {$x + $gap}]]
+        incr count($side)
+    }
+    return [place_device D${name_a}R $type $unit_width $length 1 $dummy [expr {$x + $gap}]]
+}
+
+proc place_row {kind gap devices} {
+    global row rowy rowtop
+    set x 0
+    set groups {}
+    foreach device $devices {
+        set group [lindex $device 7]
+        if {$group ne ""} {
+            dict lappend groups $group $device
+            continue
+        }
+        lassign $device name type
+        switch $type {
+            cap {
+                lassign $device name - size top_net bottom_net
+                set x [place_cap $name $size $top_net $bottom_net $x]
+            }
+            inverter {
+                lassign $device name - input output
+                set x [place_inverter $name $input $output $x]
+            }
+            resistor {
+                lassign $device name - width length ends
+                set x [place_resistor $name $width $length $ends [expr {$x + 1.0}]]
+            }
+            default {
+                lassign $device name type width length fingers units nets
+                set x [place_device $name $type [expr {double($width) / $fingers}] $length $fingers $nets $x]
+            }
+        }
+        set x [expr {$x + $gap}]
+    }
+    dict for {group pair} $groups {
+        set x [expr {[place_group $pair [lindex $pair 0 1] $gap $x] + $gap}]
+    }
+    return $x
+}
+
+# channel above each row: one m4 track per net, m3 stubs up to it
+proc route_channel {index} {
+    global stubs tracks track_pitch rowtop
+    set nets [lsort -unique [lmap stub $stubs($index) {lindex $stub 0}]]
+    set y [expr {$rowtop + 1.5}]
+    foreach net $nets {
+        dict set tracks($index) $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    foreach stub $stubs($index) {
+        lassign $stub net column ybot layer
+        set ty [dict get $tracks($index) $net]
+        switch $layer {
+            metal3 {
+                rect metal3 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$ty + 0.3}]
+                rect via3 [expr {$column - 0.15}] $ty [expr {$column + 0.15}] [expr {$ty + 0.3}]
+            }
+            metal5 {
+                rect metal5 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$ty + 0.3}]
+                rect via4 [expr {$column - 0.15}] $ty [expr {$column + 0.15}] [expr {$ty + 0.3}]
+            }
+            metal6 {
+                rect metal6 [expr {$column - 0.82}] $ybot [expr {$column + 0.82}] [expr {$ty + 1.1}]
+                rect via5 [expr {$column - 0.31}] [expr {$ty - 0.16}] [expr {$column + 0.31}] [expr {$ty + 0.46}]
+                rect via4 [expr {$column - 0.15}] $ty [expr {$column + 0.15}] [expr {$ty + 0.3}]
+            }
+        }
+    }
+    return [expr {$y + 1.5}]
+}
+
+# tracks run to the trunks at the right; a net in two channels or a port gets a trunk
+proc route_trunks {ports xstart} {
+    global stubs tracks channels trunk_pitch
+    set channel_count [dict create]
+    foreach index $channels {
+        foreach net [dict keys $tracks($index)] {dict incr channel_count $net}
+    }
+    set trunked {}
+    foreach net [lsort [dict keys $channel_count]] {
+        if {[dict get $channel_count $net] > 1 || $net in $ports} {lappend trunked $net}
+    }
+    set x $xstart
+    foreach net $trunked {
+        dict set trunk_x $net $x
+        set x [expr {$x + $trunk_pitch}]
+    }
+    set span [dict create]
+    foreach index $channels {
+        dict for {net ty} $tracks($index) {
+            set columns [lmap stub $stubs($index) {
+                if {[lindex $stub 0] ne $net} continue
+                lindex $stub 1
+            }]
+            set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.15}]
+            set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.15}]
+            if {$net in $trunked} {
+                set tx [dict get $trunk_x $net]
+                set x2 [expr {$tx + 0.15}]
+                rect via4 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.3}]
+                if {[dict exists $span $net]} {
+                    lassign [dict get $span $net] low high
+                    dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+                } else {
+                    dict set span $net [list $ty $ty]
+                }
+            }
+            rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
+        }
+    }
+    dict for {net range} $span {
+        lassign $range low high
+        set tx [dict get $trunk_x $net]
+        rect metal5 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] [expr {$high + 0.6}]
+        if {$net in $ports} {
+            box values [snap [expr {$tx - 0.15}]]um [snap $low]um [snap [expr {$tx + 0.15}]]um [snap [expr {$low + 0.3}]]um
+            label $net c metal5
+            port make
+        }
+    }
+    return $x
+}
+
+# kit cells keep their own layers only when read read-only
+proc read_kit_cells {} {
+    global env
+    gds readonly true
+    gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+}
+
+proc draw_ota {} {
+    global top row rowy rowtop stubs tracks channels ota_rows ota_ports
+    set top ota
+    load $top
+    units microns
+    set rowy 0
+    set right 0
+    set channels {}
+    set row 0
+    foreach spec $ota_rows {
+        lassign $spec kind gap devices
+        set stubs($row) {}
+        set rowtop $rowy
+        set x [place_row $kind $gap $devices]
+        if {$x > $right} {set right $x}
+        lappend channels $row
+        set rowy [route_channel $row]
+        incr row
+    }
+    route_trunks $ota_ports [expr {$right + 1.0}]
+    select top cell
+    gds write $top.gds
+}
+
+read_kit_cells
+draw_ota
+quit -noprompt
