@@ -1,4 +1,4 @@
-# klayout -zz -r layout/pcell.py -rd device=rppd -rd name=CELL -rd params="w=0.5u l=40u b=0" -rd out=FILE.gds
+# klayout -zz -r layout/pcell.py -rd device=rppd -rd name=CELL -rd params="w=0.5u l=40u b=0" -rd angle=90 -rd out=FILE.gds
 # with KLAYOUT_PATH at the kit's klayout folder, so that the SG13_dev library is loaded
 
 import pya
@@ -13,7 +13,7 @@ layout.dbu = 0.001
 cell = layout.create_cell(device, "SG13_dev", values)
 if cell is None:
     raise SystemExit(f"SG13_dev has no device {device}")
-index = layout.convert_cell_to_static(cell.cell_index())
-static = layout.cell(index)
-static.name = name
-static.write(out)
+top = layout.create_cell(name)
+top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(int(angle) // 90, False, 0, 0)))
+top.flatten(True)
+top.write(out)

@@ -11,6 +11,10 @@ set ota_rows {
         {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
         {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
         {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
+    }}
+    {nmos 1.2 {
+        {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
+        {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
         {MBN n 12 1 3 1 {IBN IBN VSS VSS}}
         {MVCP1 n 12 1 3 1 {VCP IBN VSS VSS}}
         {MB0C n 2 1 1 1 {BD0 BD0 VSS VSS}}
@@ -22,10 +26,6 @@ set ota_rows {
         {MPD7 n 1 0.13 1 1 {GB PD VSS VSS}}
         {MPD5 n 1 0.13 1 1 {CMSENSE PD VSS VSS}}
         {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
-    }}
-    {nmos 1.2 {
-        {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
-        {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
     }}
     {pmos 2.0 {
         {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
@@ -237,23 +237,26 @@ proc place_inverter {instance input output x} {
     return [expr {$ox + 2.0}]
 }
 
-# rppd from the kit's klayout pcell: magic's own generator leaves EXTBlock out of the gds
+# rppd from the kit's klayout pcell, turned to lie along the row: magic's own generator
+# leaves EXTBlock out of the gds
 proc place_resistor {instance width length ends x} {
     global env root
     set name [string map {. p} rppd_w${width}_l${length}]
     set file $name.gds
     set ::env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
     exec klayout -zz -r $root/layout/pcell.py -rd device=rppd -rd name=$name \
-        -rd "params=w=${width}u l=${length}u b=0" -rd out=$file
+        -rd "params=w=${width}u l=${length}u b=0" -rd angle=90 -rd out=$file
     gds read $file
-    lassign [place_cell $name $x] ox oy
+    lassign [place_cell $name [expr {$x + 0.2}]] ox oy
     identify $instance
     lassign $ends low high
-    set pad [list [list [expr {$ox + 0.02}] [expr {$ox + $width - 0.02}]]]
-    set middle [expr {$ox + $width / 2.0}]
-    terminal $low [expr {$middle + 0.75}] [expr {$oy - 0.43}] [expr {$oy - 0.13}] $pad
-    terminal $high [expr {$middle - 0.75}] [expr {$oy + $length + 0.13}] [expr {$oy + $length + 0.43}] $pad
-    return [expr {$ox + $width + 1.0}]
+    set ybot [expr {$oy + 0.02}]
+    set ytop [expr {$oy + $width - 0.02}]
+    set low_x [expr {$ox + 0.28}]
+    set high_x [expr {$ox - $length - 0.28}]
+    terminal $low $low_x $ybot $ytop [list [list [expr {$low_x - 0.15}] [expr {$low_x + 0.15}]]]
+    terminal $high $high_x $ybot $ytop [list [list [expr {$high_x - 0.15}] [expr {$high_x + 0.15}]]]
+    return [expr {$ox + 1.0}]
 }
 
 # matched groups: units of the two devices placed ABBA ABBA with dummies at the ends
