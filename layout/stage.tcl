@@ -90,12 +90,31 @@ lappend ota_rows {*}[cmfb_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
 
-# sc_network capacitor array: unit sizes and, per side, unit counts of each capacitor
-set array_unit 5.77
-set array_side {CF 8 CDA 8 CDB 8 CS 7}
+# sc_network capacitor array
+# main section: 5.77 um units, rows of one side each, in the row order below; every capacitor has one
+# mirrored pair in each row of its side (F feedback, A and B the two halves of Cd, S sampling, D dummy)
+set main_unit 5.77
+set main_pitch 12.7
+set main_rows {P N N P P N N P}
+set main_patterns {{F A B S} {A B S F} {B S F A} {S F A B}}
+set main_last {S F A B B A F D}
+set main_nets {
+    P {F {VGN OUTP} A {TDP BDAP} B {TDP BDBP} S {TSP BSP}}
+    N {F {VGP OUTN} A {TDN BDAN} B {TDN BDBN} S {TSN BSN}}
+}
+
+# estimator section: 2.6 um units, four rows per network in the row order below, each row
+# mirrored about its middle unit (A the held output CA, U the input CU, R the reference CR)
 set estimator_unit 2.6
-set estimator_caps {CA 8 CU 7 CR 4}
-set estimator_networks {HP HN LP LN}
+set estimator_pitch 7.2
+set estimator_rows {HP HN LP LN LN LP HN HP HP HN LP LN LN LP HN HP}
+set estimator_patterns {{A U R U A} {A R U R A} {A U D U A} {A U R U A}}
+set estimator_nets {
+    HP {A {ESTHP BAHP} U {ESTHP BUHP} R {ESTHP BRHP}}
+    HN {A {ESTHN BAHN} U {ESTHN BUHN} R {ESTHN BRHN}}
+    LP {A {ESTLP BALP} U {ESTLP BULP} R {ESTLP BRLP}}
+    LN {A {ESTLN BALN} U {ESTLN BULN} R {ESTLN BRLN}}
+}
 
 # wiring pitches in um
 set stub_pitch 0.6
@@ -410,6 +429,158 @@ proc read_kit_cells {} {
     gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 }
 
+# capacitor array: m4 tracks carry each row's nets to m3 trunks at the section edge
+# bottom plates drop onto tracks under their row; top plates leave on TopMetal1 into the gap right of
+# their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
+# track runs under another capacitor's bottom plate
+# both gaps keep TopMetal1 spacing (1.64 um) between a strap and the plates of the next units
+proc array_section {size pitch_y grid xstart trunk_side} {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 1]
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load cap_array
+    set plate [expr {$bx2 - $bx1}]
+    set pitch_x [expr {$plate + 3.1}]
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set section_nets {}
+    set section_tops {}
+    set track_rows {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$r * $pitch_y}]
+        set tops {}
+        set unders {}
+        foreach unit [lindex $grid $r] {
+            lassign $unit top_net bottom_net
+            if {$top_net ne "VSS" && $top_net ni $tops} {lappend tops $top_net}
+            if {$bottom_net ne "VSS" && $bottom_net ni $unders} {lappend unders $bottom_net}
+        }
+
+        # dummies: their top plates drop onto the middle track, where the strap stays on the plate
+        set unders [linsert $unders [expr {[llength $unders] / 2}] VSS]
+        set tracks {}
+        set ty [expr {$y + ($plate - 0.6 * [llength $unders]) / 2.0 + 0.15}]
+        foreach net $unders {
+            lappend tracks $net $ty
+            set ty [expr {$ty + 0.6}]
+        }
+
+        # top-plate tracks in the gap, 0.9 um apart and between VSS shields
+        set ty [expr {$y + $plate + 0.3}]
+        lappend tracks VSS $ty
+        foreach net $tops {
+            set ty [expr {$ty + 1.2}]
+            lappend tracks $net $ty
+        }
+        lappend tracks VSS [expr {$ty + 1.2}]
+        foreach net [concat $unders $tops] {
+            if {$net ni $section_nets && $net ne "VSS"} {lappend section_nets $net}
+            if {$net in $tops && $net ni $section_tops} {lappend section_tops $net}
+        }
+        lappend track_rows $tracks
+
+        for {set c 0} {$c < $columns} {incr c} {
+            lassign [lindex $grid $r $c] top_net bottom_net
+            set x [expr {$xstart + $c * $pitch_x}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [snap [expr {$x - $bx1}]]um [snap [expr {$y - $by1}]]um
+            set bottom_y [lindex $tracks [expr {[lsearch $tracks $bottom_net] + 1}]]
+            set middle [expr {$x + $plate / 2.0}]
+            rect via4 [expr {$middle - 0.15}] $bottom_y [expr {$middle + 0.15}] [expr {$bottom_y + 0.3}]
+            set top_y [expr {[lindex $tracks [expr {[lsearch $tracks $top_net] + 1}]] + 0.15}]
+            set island [expr {$x + $plate + 1.55}]
+            set low [expr {min($top_y - 0.82, $y + 0.8)}]
+            set high [expr {max($top_y + 0.82, $y + $plate - 0.8)}]
+            rect metal6 [expr {$x + $plate - 0.8}] $low [expr {$island + 0.63}] $high
+            rect via5 [expr {$island - 0.31}] [expr {$top_y - 0.31}] [expr {$island + 0.31}] [expr {$top_y + 0.31}]
+            rect via4 [expr {$island - 0.15}] [expr {$top_y - 0.15}] [expr {$island + 0.15}] [expr {$top_y + 0.15}]
+        }
+    }
+
+    # trunks beside the section, one per net, labelled for the switches that will sit there;
+    # top-plate trunks stand between VSS trunks
+    set order {}
+    set pitches {}
+    foreach net $section_nets {
+        if {$net ni $section_tops} {lappend order $net; lappend pitches 0.6}
+    }
+    lappend order VSS
+    lappend pitches 1.2
+    foreach net $section_tops {
+        lappend order $net VSS
+        lappend pitches 1.2 1.2
+    }
+    set width [expr {$columns * $pitch_x}]
+    set span [expr {[tcl::mathop::+ {*}$pitches] + 0.6}]
+    if {$trunk_side eq "left"} {set trunk [expr {$xstart - $span}]} else {set trunk [expr {$xstart + $width + 0.6}]}
+    foreach net $order pitch $pitches {
+        set low {}
+        set high {}
+        foreach tracks $track_rows {
+            foreach {name ty} $tracks {
+                if {$name ne $net} continue
+                if {$trunk_side eq "left"} {
+                    rect metal4 [expr {$trunk - 0.15}] $ty [expr {$xstart + $width}] [expr {$ty + 0.3}]
+                } else {
+                    rect metal4 $xstart $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
+                }
+                rect via3 [expr {$trunk - 0.15}] $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
+                if {$low eq "" || $ty < $low} {set low $ty}
+                if {$high eq "" || $ty > $high} {set high $ty}
+            }
+        }
+        rect metal3 [expr {$trunk - 0.15}] $low [expr {$trunk + 0.15}] [expr {$high + 0.6}]
+        box values [snap [expr {$trunk - 0.15}]]um [snap $low]um [snap [expr {$trunk + 0.15}]]um [snap [expr {$low + 0.3}]]um
+        label $net c metal3
+        set trunk [expr {$trunk + $pitch}]
+    }
+    return [expr {$xstart + $width}]
+}
+
+# unit grid of a section with a ring of dummies, bottom row first
+proc array_grid {rows patterns last nets ring} {
+    set dummy {VSS VSS}
+    set grid {}
+    set width [expr {2 * [llength [lindex $patterns 0]] + 2}]
+    if {[llength [lindex $patterns 0]] % 2} {set width [expr {[llength [lindex $patterns 0]] + 2}]}
+    for {set k 0} {$k < $ring} {incr k} {lappend grid [lrepeat $width $dummy]}
+    set seen [dict create]
+    foreach side $rows {
+        dict incr seen $side
+        set index [dict get $seen $side]
+        set pattern [lindex $patterns [expr {$index - 1}]]
+        if {[llength $pattern] % 2 == 0} {
+            if {$index == [llength $patterns] && $last ne ""} {
+                set pattern $last
+            } else {
+                set pattern [concat $pattern [lreverse $pattern]]
+            }
+        }
+        set row [list $dummy]
+        foreach unit $pattern {
+            if {$unit eq "D"} {lappend row $dummy} else {lappend row [dict get $nets $side $unit]}
+        }
+        lappend row $dummy
+        lappend grid $row
+    }
+    for {set k 0} {$k < $ring} {incr k} {lappend grid [lrepeat $width $dummy]}
+    return $grid
+}
+
+proc draw_cap_array {} {
+    global main_unit main_pitch main_rows main_patterns main_last main_nets
+    global estimator_unit estimator_pitch estimator_rows estimator_patterns estimator_nets
+    load cap_array
+    units microns
+    set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
+    set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
+    set right [array_section $main_unit $main_pitch $main 0 left]
+    array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
+    select top cell
+    gds write cap_array.gds
+}
+
 proc draw_ota {} {
     global top row rowy rowtop stubs tracks channels ota_rows ota_ports
     set top ota
@@ -436,4 +607,5 @@ proc draw_ota {} {
 
 read_kit_cells
 draw_ota
+draw_cap_array
 quit -noprompt
