@@ -3,14 +3,29 @@ set out $root/build/layout
 file mkdir $out
 cd $out
 
-# ota devices: name type total width, length, fingers, units, then drain gate source bulk
+# ota devices, row by row from the bottom above the cmfb capacitors and switches:
+# name, type, total width, length, fingers, units, then drain gate source bulk
 # a matched pair shares a group letter; its units are placed ABBA with a dummy at each end
 set ota_rows {
-    {nmos 1.2 {
-        {M3A n 60 1 16 4 {FN IBN VSS VSS} a}
-        {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
-        {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
-        {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
+    {pmos 2.0 {
+        {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
+        {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
+        {MBP p 20 1 4 1 {IBP IBP VDD VDD}}
+        {MVRF1 p 20 1 4 1 {VRF IBP VDD VDD}}
+        {MB0T p 10 1 2 1 {BT0 IBP VDD VDD}}
+        {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
+    }}
+    {pmos 2.0 {
+        {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
+        {M6B p 32 0.5 4 2 {VOP VCP SP VDD} a}
+        {MVCP2 p 8 0.5 1 1 {VCP VCP XCP VDD}}
+        {MVCP3 p 2 1 1 1 {XCP VCP VDD VDD}}
+        {MB0A p 2 0.5 1 1 {GA FN BT0 VDD}}
+        {MB0B p 2 0.5 1 1 {BD0 VRF BT0 VDD}}
+        {MB1A p 2 0.5 1 1 {GB FP BT1 VDD}}
+        {MB1B p 2 0.5 1 1 {BD1 VRF BT1 VDD}}
+        {MPD1 p 1 0.13 1 1 {IBP PDB VDD VDD}}
+        {MPD2 p 1 0.13 1 1 {VCP PDB VDD VDD}}
     }}
     {nmos 1.2 {
         {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
@@ -27,25 +42,11 @@ set ota_rows {
         {MPD5 n 1 0.13 1 1 {CMSENSE PD VSS VSS}}
         {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
     }}
-    {pmos 2.0 {
-        {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
-        {M6B p 32 0.5 4 2 {VOP VCP SP VDD} a}
-        {MVCP2 p 8 0.5 1 1 {VCP VCP XCP VDD}}
-        {MVCP3 p 2 1 1 1 {XCP VCP VDD VDD}}
-        {MB0A p 2 0.5 1 1 {GA FN BT0 VDD}}
-        {MB0B p 2 0.5 1 1 {BD0 VRF BT0 VDD}}
-        {MB1A p 2 0.5 1 1 {GB FP BT1 VDD}}
-        {MB1B p 2 0.5 1 1 {BD1 VRF BT1 VDD}}
-        {MPD1 p 1 0.13 1 1 {IBP PDB VDD VDD}}
-        {MPD2 p 1 0.13 1 1 {VCP PDB VDD VDD}}
-    }}
-    {pmos 2.0 {
-        {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
-        {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
-        {MBP p 20 1 4 1 {IBP IBP VDD VDD}}
-        {MVRF1 p 20 1 4 1 {VRF IBP VDD VDD}}
-        {MB0T p 10 1 2 1 {BT0 IBP VDD VDD}}
-        {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
+    {nmos 1.2 {
+        {M3A n 60 1 16 4 {FN IBN VSS VSS} a}
+        {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
+        {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
+        {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
     }}
     {pmos 2.0 {
         {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
@@ -86,7 +87,7 @@ proc cmfb_rows {} {
     lappend caps [list XRVRF resistor {*}$vref_resistor {VSS VRF}]
     return [list [list mixed 2.0 $switches] [list mixed 2.0 $caps]]
 }
-lappend ota_rows {*}[cmfb_rows]
+set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
 
@@ -117,9 +118,9 @@ set estimator_nets {
 }
 
 # wiring pitches in um
-set stub_pitch 0.6
-set track_pitch 0.6
-set trunk_pitch 0.8
+set track_pitch 1.0
+set trunk_pitch 1.0
+set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -340,11 +341,38 @@ proc place_row {kind gap devices} {
 }
 
 # channel above each row: one m4 track per net, m3 stubs up to it
+# signal tracks alternate with quiet ones, so that the two halves of a differential net never run side by side
+proc track_order {nets} {
+    global quiet_nets
+    set signals {}
+    set quiet {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $quiet_nets} {lappend quiet $net} else {lappend signals $net}
+    }
+    set half [expr {([llength $signals] + 1) / 2}]
+    set first [lrange $signals 0 $half-1]
+    set second [lrange $signals $half end]
+    set signals {}
+    foreach a $first b $second {
+        lappend signals $a
+        if {$b ne ""} {lappend signals $b}
+    }
+    set order {}
+    foreach net $signals {
+        lappend order $net
+        if {[llength $quiet]} {
+            lappend order [lindex $quiet 0]
+            set quiet [lrange $quiet 1 end]
+        }
+    }
+    return [concat $order $quiet]
+}
+
 proc route_channel {index} {
     global stubs tracks track_pitch rowtop
-    set nets [lsort -unique [lmap stub $stubs($index) {lindex $stub 0}]]
     set y [expr {$rowtop + 1.5}]
-    foreach net $nets {
+    set tracks($index) [dict create]
+    foreach net [track_order [lmap stub $stubs($index) {lindex $stub 0}]] {
         dict set tracks($index) $net $y
         set y [expr {$y + $track_pitch}]
     }
@@ -370,56 +398,72 @@ proc route_channel {index} {
     return [expr {$y + 1.5}]
 }
 
-# tracks run to the trunks at the right; a net in two channels or a port gets a trunk
-proc route_trunks {ports xstart} {
+# a net in two channels, or a port, gets a metal5 trunk near the middle of its stubs;
+# trunks keep clear of each other and of the metal5 that the capacitor row brings up
+proc route_trunks {ports} {
     global stubs tracks channels trunk_pitch
     set channel_count [dict create]
+    set columns [dict create]
+    set blocked {}
     foreach index $channels {
         foreach net [dict keys $tracks($index)] {dict incr channel_count $net}
-    }
-    set trunked {}
-    foreach net [lsort [dict keys $channel_count]] {
-        if {[dict get $channel_count $net] > 1 || $net in $ports} {lappend trunked $net}
-    }
-    set x $xstart
-    foreach net $trunked {
-        dict set trunk_x $net $x
-        set x [expr {$x + $trunk_pitch}]
-    }
-    set span [dict create]
-    foreach index $channels {
-        dict for {net ty} $tracks($index) {
-            set columns [lmap stub $stubs($index) {
-                if {[lindex $stub 0] ne $net} continue
-                lindex $stub 1
-            }]
-            set x1 [expr {[tcl::mathfunc::min {*}$columns] - 0.15}]
-            set x2 [expr {[tcl::mathfunc::max {*}$columns] + 0.15}]
-            if {$net in $trunked} {
-                set tx [dict get $trunk_x $net]
-                set x2 [expr {$tx + 0.15}]
-                rect via4 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.3}]
-                if {[dict exists $span $net]} {
-                    lassign [dict get $span $net] low high
-                    dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
-                } else {
-                    dict set span $net [list $ty $ty]
-                }
-            }
-            rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
+        foreach stub $stubs($index) {
+            lassign $stub net column ybot layer
+            dict lappend columns $net $column
+            if {$layer ne "metal3"} {lappend blocked [list [expr {$column - 0.9}] [expr {$column + 0.9}]]}
         }
     }
-    dict for {net range} $span {
-        lassign $range low high
-        set tx [dict get $trunk_x $net]
-        rect metal5 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] [expr {$high + 0.6}]
+    set placed {}
+    set trunk_x [dict create]
+    foreach net [lsort [dict keys $channel_count]] {
+        if {[dict get $channel_count $net] < 2 && $net ni $ports} continue
+        set low {}
+        set high {}
+        foreach index $channels {
+            if {![dict exists $tracks($index) $net]} continue
+            set ty [dict get $tracks($index) $net]
+            if {$low eq "" || $ty < $low} {set low $ty}
+            if {$high eq "" || $ty > $high} {set high [expr {$ty + 0.3}]}
+        }
+        set sorted [lsort -real [dict get $columns $net]]
+        set middle [lindex $sorted [expr {[llength $sorted] / 2}]]
+        for {set k 0} {1} {incr k} {
+            set x [snap [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]]
+            set free 1
+            foreach interval $blocked {
+                lassign $interval a b
+                if {$x > $a && $x < $b} {set free 0; break}
+            }
+            foreach other $placed {
+                lassign $other ox olow ohigh
+                if {abs($x - $ox) < $trunk_pitch && $low < $ohigh + 0.6 && $high > $olow - 0.6} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lappend placed [list $x $low $high]
+        dict set trunk_x $net $x
+        rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$high + 0.3}]
         if {$net in $ports} {
-            box values [snap [expr {$tx - 0.15}]]um [snap $low]um [snap [expr {$tx + 0.15}]]um [snap [expr {$low + 0.3}]]um
+            box values [snap [expr {$x - 0.15}]]um [snap $low]um [snap [expr {$x + 0.15}]]um [snap [expr {$low + 0.3}]]um
             label $net c metal5
             port make
         }
     }
-    return $x
+
+    foreach index $channels {
+        dict for {net ty} $tracks($index) {
+            set xs [lmap stub $stubs($index) {
+                if {[lindex $stub 0] ne $net} continue
+                lindex $stub 1
+            }]
+            if {[dict exists $trunk_x $net]} {
+                set x [dict get $trunk_x $net]
+                lappend xs $x
+                rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
+            }
+            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ty [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.3}]
+        }
+    }
 }
 
 # kit cells keep their own layers only when read read-only
@@ -600,7 +644,7 @@ proc draw_ota {} {
         set rowy [route_channel $row]
         incr row
     }
-    route_trunks $ota_ports [expr {$right + 1.0}]
+    route_trunks $ota_ports
     select top cell
     gds write $top.gds
 }
