@@ -118,6 +118,7 @@ set estimator_nets {
 }
 
 # wiring pitches in um
+set stub_pitch 0.9
 set track_pitch 1.0
 set trunk_pitch 1.0
 set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
@@ -172,15 +173,15 @@ proc device_cell {type width length fingers} {
 
 # place one device with its left edge at x in the current row and wire its terminals to stub columns
 proc place_device {instance type width length fingers nets x} {
-    global top row rowy rowtop cells
+    global top row rowy rowtop cells stub_pitch
     lassign [device_cell $type $width $length $fingers] name bbox x0 yc pitch
     load $top
     lassign $bbox bx1 by1 bx2 by2
     set last [expr {$x0 + $fingers * $pitch}]
     set cb [expr {$last + 0.51}]
-    set cs [expr {$cb - 0.6}]
-    set cd [expr {$cb - 1.2}]
-    set cg [expr {$cb - 1.8}]
+    set cs [expr {$cb - $stub_pitch}]
+    set cd [expr {$cb - 2 * $stub_pitch}]
+    set cg [expr {$cb - 3 * $stub_pitch}]
     set left [expr {min($bx1, $cg - 0.3)}]
     set ox [snap [expr {$x - $left}]]
     set oy [snap [expr {$rowy - $by1}]]
@@ -461,7 +462,9 @@ proc route_trunks {ports} {
                 lappend xs $x
                 rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
             }
-            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ty [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.3}]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+            rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
         }
     }
 }
