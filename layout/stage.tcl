@@ -68,20 +68,32 @@ set cmfb_cap 5.77
 set sense_cap 8.16
 set vref_resistor {0.5 40}
 
+# the branches of one output sit side by side with their output switches in the middle,
+# so that the output and plate tracks stay short
 proc cmfb_rows {} {
     global cmfb_branches cmfb_switch cmfb_cap sense_cap vref_resistor
     lassign $cmfb_switch - nwidth length - pwidth
     set switches {}
-    set caps [list [list XCC1 cap $sense_cap CMSENSE VOP] [list XCC2 cap $sense_cap CMSENSE VON]]
-    foreach branch $cmfb_branches {
-        lassign $branch name top bottom output phase phase_bar reset reset_bar
-        lappend switches [list X${name}ON n $nwidth $length 1 1 [list $bottom $phase $output VSS]]
-        lappend switches [list X${name}OP p $pwidth $length 1 1 [list $bottom $phase_bar $output VDD]]
-        lappend switches [list X${name}RN n $nwidth $length 1 1 [list $bottom $reset VCM VSS]]
-        lappend switches [list X${name}RP p $pwidth $length 1 1 [list $bottom $reset_bar VCM VDD]]
-        lappend switches [list X${name}C n $nwidth $length 1 1 [list $top $phase CMSENSE VSS]]
-        lappend switches [list X${name}B n $nwidth $length 1 1 [list $top $reset IBN VSS]]
-        lappend caps [list XC$name cap $cmfb_cap $top $bottom]
+    set caps {}
+    foreach output {VOP VON} sense {XCC1 XCC2} {
+        set side {}
+        foreach branch $cmfb_branches {
+            if {[lindex $branch 3] eq $output} {lappend side $branch}
+        }
+        foreach branch $side flip {0 1} {
+            lassign $branch name top bottom output phase phase_bar reset reset_bar
+            set group [list \
+                [list X${name}C n $nwidth $length 1 1 [list $top $phase CMSENSE VSS]] \
+                [list X${name}B n $nwidth $length 1 1 [list $top $reset IBN VSS]] \
+                [list X${name}RN n $nwidth $length 1 1 [list $bottom $reset VCM VSS]] \
+                [list X${name}RP p $pwidth $length 1 1 [list $bottom $reset_bar VCM VDD]] \
+                [list X${name}ON n $nwidth $length 1 1 [list $bottom $phase $output VSS]] \
+                [list X${name}OP p $pwidth $length 1 1 [list $bottom $phase_bar $output VDD]]]
+            if {$flip} {set group [lreverse $group]}
+            lappend switches {*}$group
+            lappend caps [list XC$name cap $cmfb_cap $top $bottom]
+            if {!$flip} {lappend caps [list $sense cap $sense_cap CMSENSE $output]}
+        }
     }
     lappend switches {XPD inverter PD PDB}
     lappend caps [list XRVRF resistor {*}$vref_resistor {VSS VRF}]
@@ -201,7 +213,8 @@ proc place_device {instance type width length fingers nets x} {
         if {$k % 2} {lappend sources $pad} else {lappend drains $pad}
     }
     terminal $source [expr {$ox + $cs}] [expr {$bottom + 0.07}] [expr {$bottom + 0.37}] $sources
-    if {$width < 2} {set dy 0.58} else {set dy 0.67}
+    # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
+    if {$width < 2} {set dy 0.58} else {set dy [expr {$width / 2.0 - 0.15}]}
     terminal $drain [expr {$ox + $cd}] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
     set gx [expr {$ox + $x0 + $pitch / 2.0}]
 
