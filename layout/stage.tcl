@@ -131,6 +131,7 @@ set estimator_nets {
 
 # wiring pitches in um
 set stub_pitch 0.9
+set unit_gap 0.5
 set track_pitch 1.0
 set trunk_pitch 1.0
 set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
@@ -163,12 +164,12 @@ proc terminal {net column ybot ytop pads} {
 }
 
 # generated device cells are cached by their parameters
-proc device_cell {type width length fingers} {
+proc device_cell {type width length fingers guard} {
     global cells
-    set key "$type $width $length $fingers"
+    set key "$type $width $length $fingers $guard"
     if {![info exists cells($key)]} {
         set name [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $width l $length nf $fingers \
-            guard 1 topc 1 botc 1 full_metal 1 conn_gates 1 doports 1 \
+            guard $guard topc 1 botc 1 full_metal 1 conn_gates 1 doports 1 \
             viasrc 0 viadrn 0 viagate 0]
         load $name
         select top cell
@@ -184,9 +185,10 @@ proc device_cell {type width length fingers} {
 }
 
 # place one device with its left edge at x in the current row and wire its terminals to stub columns
-proc place_device {instance type width length fingers nets x} {
-    global top row rowy rowtop cells stub_pitch
-    lassign [device_cell $type $width $length $fingers] name bbox x0 yc pitch
+# a device without its own guard ring sits in the shared ring of its group and has no bulk stub
+proc place_device {instance type width length fingers nets x {guard 1}} {
+    global top row rowy rowtop cells stub_pitch placed_top
+    lassign [device_cell $type $width $length $fingers $guard] name bbox x0 yc pitch
     load $top
     lassign $bbox bx1 by1 bx2 by2
     set last [expr {$x0 + $fingers * $pitch}]
@@ -200,8 +202,8 @@ proc place_device {instance type width length fingers nets x} {
     box values 0 0 0 0
     getcell $name child 0 0 parent ${ox}um ${oy}um
     identify $instance
-    set top_of_cell [expr {$oy + $by2}]
-    if {$top_of_cell > $rowtop} {set rowtop $top_of_cell}
+    set placed_top [expr {$oy + $by2}]
+    if {$placed_top > $rowtop} {set rowtop $placed_top}
 
     lassign $nets drain gate source bulk
     set bottom [expr {$oy + $yc - $width / 2.0}]
@@ -223,11 +225,31 @@ proc place_device {instance type width length fingers nets x} {
     set gy [expr {$bottom + $width + 0.115}]
     terminal $gate [expr {$ox + $cg}] $gy [expr {$gy + 0.21}] [list [list [expr {$gx - 0.15}] [expr {$gx + 0.15}]]]
 
+    if {!$guard} {return [expr {$ox + max($bx2, $cs + 0.45)}]}
+
     # bulk tap on the right edge of the guard ring
     set tx [expr {$ox + $last + 0.36}]
     set ty [expr {$bottom + $width}]
     terminal $bulk [expr {$ox + $cb}] [expr {$ty - 0.5}] $ty [list [list $tx [expr {$tx + 0.3}]]]
     return [expr {$ox + max($bx2, $cb + 0.3)}]
+}
+
+# tap ring around a matched group, in an n-well for p devices, with its bulk stub on the right edge
+proc tap_ring {type bulk x1 y1 x2 y2} {
+    global rowtop
+    set w 0.36
+    if {$type eq "n"} {set tap psc} else {set tap nsc}
+    rect $tap $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect $tap $x1 [expr {$y2 - $w}] $x2 $y2
+    rect $tap $x1 $y1 [expr {$x1 + $w}] $y2
+    rect $tap [expr {$x2 - $w}] $y1 $x2 $y2
+    if {$type eq "p"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        set y2 [expr {$y2 + 0.4}]
+    }
+    if {$y2 > $rowtop} {set rowtop $y2}
+    set column [expr {$x2 - 0.18}]
+    terminal $bulk $column [expr {$y2 - 1.4}] [expr {$y2 - 0.9}] [list [list [expr {$column - 0.15}] [expr {$column + 0.15}]]]
 }
 
 proc place_cell {name x} {
@@ -293,16 +315,22 @@ proc place_resistor {instance width length ends x} {
     return [expr {$ox + 1.0}]
 }
 
-# matched groups: units of the two devices placed ABBA ABBA with dummies at the ends
+# matched groups: units of the two devices placed ABBA ABBA with dummies at the ends, in one tap ring;
+# the dummies are tied to the bulk, so that LVS drops them
 proc place_group {pair type gap x} {
+    global rowy placed_top
     lassign $pair first second
     lassign $first name_a - width length fingers units nets_a
     lassign $second name_b - - - - - nets_b
     set unit_width [expr {double($width) / $fingers}]
     set unit_fingers [expr {$fingers / $units}]
-    if {$type eq "n"} {set rail VSS} else {set rail VDD}
-    set dummy [list $rail $rail $rail $rail]
-    set x [place_device D${name_a}L $type $unit_width $length 1 $dummy $x]
+    set bulk [lindex $nets_a 3]
+    set dummy [list $bulk $bulk $bulk $bulk]
+    set inset 0.76
+    set base $rowy
+    set rowy [expr {$base + $inset}]
+    set start $x
+    set x [place_device D${name_a}L $type $unit_width $length 1 $dummy [expr {$x + $inset}] 0]
     set order {}
     for {set k 0} {$k < $units} {incr k} {
         if {$k % 2} {lappend order b a} else {lappend order a b}
@@ -311,14 +339,18 @@ proc place_group {pair type gap x} {
     set count(b) 0
     foreach side $order {
         if {$side eq "a"} {set name $name_a; set nets $nets_a} else {set name $name_b; set nets $nets_b}
-        set x [place_device ${name}_$count($side) $type $unit_width $length $unit_fingers $nets [expr {$x + $gap}]]
+        set x [place_device ${name}_$count($side) $type $unit_width $length $unit_fingers $nets [expr {$x + $gap}] 0]
         incr count($side)
     }
-    return [place_device D${name_a}R $type $unit_width $length 1 $dummy [expr {$x + $gap}]]
+    set x [place_device D${name_a}R $type $unit_width $length 1 $dummy [expr {$x + $gap}] 0]
+    set rowy $base
+    set right [expr {$x + $inset}]
+    tap_ring $type $bulk $start $base $right [expr {$placed_top + $inset}]
+    return $right
 }
 
 proc place_row {kind gap devices} {
-    global row rowy rowtop
+    global row rowy rowtop unit_gap
     set x 0
     set groups {}
     foreach device $devices {
@@ -349,7 +381,7 @@ proc place_row {kind gap devices} {
         set x [expr {$x + $gap}]
     }
     dict for {group pair} $groups {
-        set x [expr {[place_group $pair [lindex $pair 0 1] $gap $x] + $gap}]
+        set x [expr {[place_group $pair [lindex $pair 0 1] $unit_gap $x] + $gap}]
     }
     return $x
 }
