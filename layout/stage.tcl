@@ -207,12 +207,13 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
 
     lassign $nets drain gate source bulk
     set bottom [expr {$oy + $yc - $width / 2.0}]
+    # the drain takes the inner stripes, so that an even finger count leaves it no outer diffusion
     set sources {}
     set drains {}
     for {set k 0} {$k <= $fingers} {incr k} {
         set xs [expr {$ox + $x0 + $k * $pitch}]
         set pad [list [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
-        if {$k % 2} {lappend sources $pad} else {lappend drains $pad}
+        if {$k % 2} {lappend drains $pad} else {lappend sources $pad}
     }
     terminal $source [expr {$ox + $cs}] [expr {$bottom + 0.07}] [expr {$bottom + 0.37}] $sources
     # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
