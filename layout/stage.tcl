@@ -95,13 +95,58 @@ proc cmfb_rows {} {
             if {!$flip} {lappend caps [list $sense cap $sense_cap CMSENSE $output]}
         }
     }
-    lappend switches {XPD inverter PD PDB}
-    lappend caps [list XRVRF resistor {*}$vref_resistor {VSS VRF}]
+    lappend switches {XPD kit sg13g2_inv_1 {A PD Y PDB VDD VDD VSS VSS}}
+    lappend caps [list XRVRF rppd {*}$vref_resistor {VSS VRF}]
     return [list [list mixed 2.0 $switches] [list mixed 2.0 $caps]]
 }
 set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
+
+# sc_network integrator switches, under the capacitor array, and their steering gates and resistors;
+# fingers of at most 4 um keep the row low (the estimator switches are not drawn yet)
+proc integrator_side {side} {
+    if {$side eq "P"} {
+        lassign {P N VGN INP OUTP GAP GBP} s o vg in out ga gb
+    } else {
+        lassign {N P VGP INN OUTN GAN GBN} s o vg in out ga gb
+    }
+    return [list \
+        [list SPDB$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
+        [list SSI${s}N n 8 0.13 2 1 [list BS$s P1D $in VSS]] \
+        [list SSI${s}P p 16 0.13 4 1 [list BS$s P1DB $in VDD]] \
+        [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]] \
+        [list SPDT$s n 1 0.13 1 1 [list TS$s PD VCMI VSS]] \
+        [list SST1$s n 2 0.13 1 1 [list TS$s P1 VCMI VSS]] \
+        [list SST2$s n 8 0.13 2 1 [list TS$s P2 $vg VSS]] \
+        [list SRG$s n 2 0.13 1 1 [list $vg RST VCMI VSS]] \
+        [list SDT2$s n 16 0.13 4 1 [list TD$s P2 $vg VSS]] \
+        [list SDT1$s n 4 0.13 1 1 [list TD$s P1 VCMI VSS]] \
+        [list SPDTD$s n 1 0.13 1 1 [list TD$s PD VCMI VSS]] \
+        [list SDAP$s p 12 0.13 3 1 [list BDA$s $ga VREFP VDD]] \
+        [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
+        [list SDBP$s p 12 0.13 3 1 [list BDB$s $gb VREFP VDD]] \
+        [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]] \
+        [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
+        [list SRO${s}P p 4 0.13 1 1 [list $out RSTB VCM VDD]]]
+}
+
+set integrator_rows [list \
+    {mixed 1.5 {
+        {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
+        {XRGGAP rhigh 0.5 6 {GAPR GAP}}
+        {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B P2D VDD VDD VSS VSS}}
+        {XRGGBP rhigh 0.5 6 {GBPR GBP}}
+        {XRSTB kit sg13g2_inv_1 {Y RSTB A RST VDD VDD VSS VSS}}
+        {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B P2D VDD VDD VSS VSS}}
+        {XRGGAN rhigh 0.5 6 {GANR GAN}}
+        {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
+        {XRGGBN rhigh 0.5 6 {GBNR GBN}}
+    }} \
+    [list mixed 1.5 [concat [integrator_side P] [integrator_side N]]]]
+
+set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P2B P1D P1DB P2D P2DB
+    P2E P2EB RST ESTHP ESTHN ESTLP ESTLN EHI ELO PD}
 
 # sc_network capacitor array
 # main section: 5.77 um units, rows of one side each, in the row order below; every capacitor has one
@@ -282,28 +327,49 @@ proc place_cap {instance size top_net bottom_net x} {
     return [expr {$ox + $bx2}]
 }
 
-# kit inverter read from its gds; pin shapes from its lef
-proc place_inverter {instance input output x} {
-    global stubs row
-    lassign [place_cell sg13g2_inv_1 [expr {$x + 1.4}] ] ox oy
-    identify $instance
-    terminal $input [expr {$ox - 0.45}] [expr {$oy + 1.535}] [expr {$oy + 1.835}] [list [list [expr {$ox + 0.32}] [expr {$ox + 0.615}]]]
-    terminal $output [expr {$ox - 1.05}] [expr {$oy + 2.5}] [expr {$oy + 2.8}] [list [list [expr {$ox + 0.855}] [expr {$ox + 1.085}]]]
-    terminal VDD [expr {$ox + 1.15}] [expr {$oy + 3.63}] [expr {$oy + 3.93}] [list [list [expr {$ox + 1.0}] [expr {$ox + 1.3}]]]
-    terminal VSS [expr {$ox + 1.75}] [expr {$oy - 0.15}] [expr {$oy + 0.15}] [list [list [expr {$ox + 1.0}] [expr {$ox + 1.3}]]]
-    return [expr {$ox + 2.0}]
+# kit standard cells read from their gds; each pin gets a via pad inside its lef shape and a stub column:
+# pin, pad x1 x2 y1 y2, column, all relative to the cell origin
+set kit_pins {
+    sg13g2_inv_1 {
+        A {0.32 0.615 1.535 1.835 -0.45} Y {0.855 1.085 2.5 2.8 -1.35}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 2.05}
+    }
+    sg13g2_nand2_1 {
+        B {0.33 0.62 1.535 1.835 -0.45} Y {0.83 1.09 2.5 2.8 -1.35} A {1.29 1.59 1.535 1.835 2.4}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.3}
+    }
+    sg13g2_and2_1 {
+        A {0.2 0.68 0.5 0.8 -0.45} B {0.82 1.12 1.535 1.835 -1.35} X {2.04 2.275 2.5 2.8 2.95}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.6 1.9 -0.15 0.15 3.85}
+    }
 }
 
-# rppd from the kit's klayout pcell, turned to lie along the row: magic's own generator
-# leaves EXTBlock out of the gds
-proc place_resistor {instance width length ends x} {
+proc place_kit_cell {instance cell pins x} {
+    global kit_pins
+    set table [dict get $kit_pins $cell]
+    set left [tcl::mathfunc::min 0 {*}[lmap {pin spec} $table {lindex $spec 4}]]
+    set right [tcl::mathfunc::max {*}[lmap {pin spec} $table {lindex $spec 4}]]
+    lassign [place_cell $cell [expr {$x - $left + 0.6}]] ox oy
+    identify $instance
+    dict for {pin net} $pins {
+        lassign [dict get $table $pin] x1 x2 y1 y2 column
+        terminal $net [expr {$ox + $column}] [expr {$oy + $y1}] [expr {$oy + $y2}] \
+            [list [list [expr {$ox + $x1}] [expr {$ox + $x2}]]]
+    }
+    return [expr {$ox + $right + 0.3}]
+}
+
+# resistors from the kit's klayout pcells, turned to lie along the row: magic's own generators leave
+# EXTBlock (and nSD of an rhigh) out of the gds
+proc place_resistor {instance device width length ends x} {
     global env root
-    set name [string map {. p} rppd_w${width}_l${length}]
-    set file $name.gds
-    set ::env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-    exec klayout -zz -r $root/layout/pcell.py -rd device=rppd -rd name=$name \
-        -rd "params=w=${width}u l=${length}u b=0" -rd angle=90 -rd out=$file
-    gds read $file
+    set name [string map {. p} ${device}_w${width}_l${length}]
+    if {[cellname list exists $name] eq "0"} {
+        set ::env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+        exec klayout -zz -r $root/layout/pcell.py -rd device=$device -rd name=$name \
+            -rd "params=w=${width}u l=${length}u b=0" -rd angle=90 -rd out=$name.gds
+        gds read $name.gds
+    }
     lassign [place_cell $name [expr {$x + 0.2}]] ox oy
     identify $instance
     lassign $ends low high
@@ -366,13 +432,13 @@ proc place_row {kind gap devices} {
                 lassign $device name - size top_net bottom_net
                 set x [place_cap $name $size $top_net $bottom_net $x]
             }
-            inverter {
-                lassign $device name - input output
-                set x [place_inverter $name $input $output $x]
+            kit {
+                lassign $device name - cell pins
+                set x [place_kit_cell $name $cell $pins $x]
             }
-            resistor {
+            rppd - rhigh {
                 lassign $device name - width length ends
-                set x [place_resistor $name $width $length $ends [expr {$x + 1.0}]]
+                set x [place_resistor $name $type $width $length $ends [expr {$x + 1.0}]]
             }
             default {
                 lassign $device name type width length fingers units nets
@@ -447,7 +513,7 @@ proc route_channel {index} {
 
 # a net in two channels, or a port, gets a metal5 trunk near the middle of its stubs;
 # trunks keep clear of each other and of the metal5 that the capacitor row brings up
-proc route_trunks {ports} {
+proc route_trunks {ports {external {}}} {
     global stubs tracks channels trunk_pitch
     set channel_count [dict create]
     set columns [dict create]
@@ -508,6 +574,12 @@ proc route_trunks {ports} {
                 lappend xs $x
                 rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
             }
+            if {$index == [lindex $channels end] && [dict exists $external $net]} {
+                lassign [dict get $external $net] x low
+                lappend xs $x
+                rect metal3 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$low + 0.3}]
+                rect via3 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
+            }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
             rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
@@ -528,6 +600,7 @@ proc read_kit_cells {} {
 # track runs under another capacitor's bottom plate
 # both gaps keep TopMetal1 spacing (1.64 um) between a strap and the plates of the next units
 proc array_section {size pitch_y grid xstart trunk_side} {
+    global array_trunks
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 1]
     load $cell
     select top cell
@@ -626,6 +699,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
         rect metal3 [expr {$trunk - 0.15}] $low [expr {$trunk + 0.15}] [expr {$high + 0.6}]
         box values [snap [expr {$trunk - 0.15}]]um [snap $low]um [snap [expr {$trunk + 0.15}]]um [snap [expr {$low + 0.3}]]um
         label $net c metal3
+        if {![dict exists $array_trunks $net]} {dict set array_trunks $net [list $trunk $low]}
         set trunk [expr {$trunk + $pitch}]
     }
     return [expr {$xstart + $width}]
@@ -662,6 +736,8 @@ proc array_grid {rows patterns last nets ring} {
 }
 
 proc draw_cap_array {} {
+    global array_trunks
+    set array_trunks [dict create]
     global main_unit main_pitch main_rows main_patterns main_last main_nets
     global estimator_unit estimator_pitch estimator_rows estimator_patterns estimator_nets
     load cap_array
@@ -674,31 +750,56 @@ proc draw_cap_array {} {
     gds write cap_array.gds
 }
 
-proc draw_ota {} {
-    global top row rowy rowtop stubs tracks channels ota_rows ota_ports
-    set top ota
+# rows from the bottom, each with its channel above; returns the top of the last channel
+proc draw_rows {cell rows} {
+    global top row rowy rowtop stubs tracks channels
+    set top $cell
     load $top
     units microns
     set rowy 0
-    set right 0
     set channels {}
     set row 0
-    foreach spec $ota_rows {
+    foreach spec $rows {
         lassign $spec kind gap devices
         set stubs($row) {}
         set rowtop $rowy
-        set x [place_row $kind $gap $devices]
-        if {$x > $right} {set right $x}
+        place_row $kind $gap $devices
         lappend channels $row
         set rowy [route_channel $row]
         incr row
     }
+    return $rowy
+}
+
+proc draw_ota {} {
+    global ota_rows ota_ports
+    draw_rows ota $ota_rows
     route_trunks $ota_ports
     select top cell
-    gds write $top.gds
+    gds write ota.gds
+}
+
+# the switches' plate tracks in the top channel run left to the array's metal3 trunks
+proc draw_sc_integrator {} {
+    global integrator_rows sc_ports array_trunks tracks channels
+    set height [draw_rows sc_integrator $integrator_rows]
+    set base [expr {$height + 2.0}]
+    box values 0 0 0 0
+    getcell cap_array child 0 0 parent 0 ${base}um
+    set external [dict create]
+    set last [lindex $channels end]
+    dict for {net spec} $array_trunks {
+        if {![dict exists $tracks($last) $net]} continue
+        lassign $spec x low
+        dict set external $net [list $x [expr {$base + $low}]]
+    }
+    route_trunks $sc_ports $external
+    select top cell
+    gds write sc_integrator.gds
 }
 
 read_kit_cells
 draw_ota
 draw_cap_array
+draw_sc_integrator
 quit -noprompt
