@@ -3,11 +3,11 @@ set out $root/build/layout
 file mkdir $out
 cd $out
 
-# ota devices, row by row from the bottom above the cmfb capacitors and switches:
-# name, type, total width, length, fingers, units, then drain gate source bulk
+# ota devices, row by row from the bottom above the cmfb capacitors and switches, each row with the gap
+# between its devices: name, type, total width, length, fingers, units, then drain gate source bulk
 # a matched pair shares a group letter; its units are placed ABBA with a dummy at each end
 set ota_rows {
-    {pmos 2.0 {
+    {2.0 {
         {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
         {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
         {MBP p 20 1 4 1 {IBP IBP VDD VDD}}
@@ -15,7 +15,7 @@ set ota_rows {
         {MB0T p 10 1 2 1 {BT0 IBP VDD VDD}}
         {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
     }}
-    {pmos 2.0 {
+    {2.0 {
         {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
         {M6B p 32 0.5 4 2 {VOP VCP SP VDD} a}
         {MVCP2 p 8 0.5 1 1 {VCP VCP XCP VDD}}
@@ -27,7 +27,7 @@ set ota_rows {
         {MPD1 p 1 0.13 1 1 {IBP PDB VDD VDD}}
         {MPD2 p 1 0.13 1 1 {VCP PDB VDD VDD}}
     }}
-    {nmos 1.2 {
+    {1.2 {
         {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
         {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
         {MBN n 12 1 3 1 {IBN IBN VSS VSS}}
@@ -42,16 +42,16 @@ set ota_rows {
         {MPD5 n 1 0.13 1 1 {CMSENSE PD VSS VSS}}
         {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
     }}
-    {nmos 1.2 {
+    {1.2 {
         {M3A n 60 1 16 4 {FN IBN VSS VSS} a}
         {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
         {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
         {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
     }}
-    {pmos 2.0 {
+    {2.0 {
         {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
         {M2 p 64 0.4 8 4 {FP VIN TAIL TAIL} a}
-        {MTAIL p 200 1 40 5 {TAIL IBP VDD VDD}}
+        {MTAIL p 200 1 40 1 {TAIL IBP VDD VDD}}
     }}
 }
 
@@ -97,7 +97,7 @@ proc cmfb_rows {} {
     }
     lappend switches {XPD kit sg13g2_inv_1 {A PD Y PDB VDD VDD VSS VSS}}
     lappend caps [list XRVRF rppd {*}$vref_resistor {VSS VRF}]
-    return [list [list mixed 2.0 $switches] [list mixed 2.0 $caps]]
+    return [list [list 2.0 $switches] [list 2.0 $caps]]
 }
 set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
@@ -107,9 +107,9 @@ set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B 
 # fingers of at most 4 um keep the row low (the estimator switches are not drawn yet)
 proc integrator_side {side} {
     if {$side eq "P"} {
-        lassign {P N VGN INP OUTP GAP GBP} s o vg in out ga gb
+        lassign {P VGN INP OUTP GAP GBP} s vg in out ga gb
     } else {
-        lassign {N P VGP INN OUTN GAN GBN} s o vg in out ga gb
+        lassign {N VGP INN OUTN GAN GBN} s vg in out ga gb
     }
     return [list \
         [list SPDB$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
@@ -132,7 +132,7 @@ proc integrator_side {side} {
 }
 
 set integrator_rows [list \
-    {mixed 1.5 {
+    {1.5 {
         {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
         {XRGGAP rhigh 0.5 6 {GAPR GAP}}
         {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B P2D VDD VDD VSS VSS}}
@@ -143,7 +143,7 @@ set integrator_rows [list \
         {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
         {XRGGBN rhigh 0.5 6 {GBNR GBN}}
     }} \
-    [list mixed 1.5 [concat [integrator_side P] [integrator_side N]]]]
+    [list 1.5 [concat [integrator_side P] [integrator_side N]]]]
 
 set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P2B P1D P1DB P2D P2DB
     P2E P2EB RST ESTHP ESTHN ESTLP ESTLN EHI ELO PD}
@@ -416,7 +416,7 @@ proc place_group {pair type gap x} {
     return $right
 }
 
-proc place_row {kind gap devices} {
+proc place_row {gap devices} {
     global row rowy rowtop unit_gap
     set x 0
     set groups {}
@@ -760,10 +760,10 @@ proc draw_rows {cell rows} {
     set channels {}
     set row 0
     foreach spec $rows {
-        lassign $spec kind gap devices
+        lassign $spec gap devices
         set stubs($row) {}
         set rowtop $rowy
-        place_row $kind $gap $devices
+        place_row $gap $devices
         lappend channels $row
         set rowy [route_channel $row]
         incr row
