@@ -33,8 +33,9 @@ build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota cap_array sc_integrator)
 
-layout: build/layout/ota.gds build/layout/ota.spice
+layout: $(LAYOUTS) build/layout/ota.spice
 
 # the drawn cell's reference netlist leaves out the schematic's estimated wire loads,
 # which the extracted capacitance replaces
@@ -42,11 +43,13 @@ build/layout/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
 	grep -v ' cparasitic ' $< >$@
 
-build/layout/ota.gds: layout/stage.tcl layout/pcell.py
-	@mkdir -p $(@D)
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
-	@! grep -a 'Error parsing' $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; rm -f $@; exit 1; }
+# magic exits 0 after a script error, so its log and every output are checked
+$(LAYOUTS) &: layout/stage.tcl layout/pcell.py
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
+	@! grep -a 'Error parsing' build/layout/magic.log && ls $(LAYOUTS) >/dev/null || \
+	  { tail -20 build/layout/magic.log; rm -f $(LAYOUTS); exit 1; }
 
 clean:
 	rm -rf build
