@@ -232,7 +232,7 @@ proc device_cell {type width length fingers guard} {
 # place one device with its left edge at x in the current row and wire its terminals to stub columns
 # a device without its own guard ring sits in the shared ring of its group and has no bulk stub
 proc place_device {instance type width length fingers nets x {guard 1}} {
-    global top row rowy rowtop cells stub_pitch placed_top
+    global top rowy rowtop stub_pitch placed_top
     lassign [device_cell $type $width $length $fingers $guard] name bbox x0 yc pitch
     load $top
     lassign $bbox bx1 by1 bx2 by2
@@ -417,7 +417,7 @@ proc place_group {pair type gap x} {
 }
 
 proc place_row {gap devices} {
-    global row rowy rowtop unit_gap
+    global unit_gap
     set x 0
     set groups {}
     foreach device $devices {
