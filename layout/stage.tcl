@@ -448,6 +448,7 @@ proc place_row {gap devices} {
         set x [expr {$x + $gap}]
     }
     dict for {group pair} $groups {
+        if {[llength $pair] != 2} {error "group $group of a row holds [llength $pair] devices, not two"}
         set x [expr {[place_group $pair [lindex $pair 0 1] $unit_gap $x] + $gap}]
     }
     return $x
