@@ -486,13 +486,6 @@ C {devices/lab_pin.sym} 1840 1470 0 0 {name=l253 sig_type=std_logic lab=CMCTRL}
 C {devices/lab_pin.sym} 1840 1530 0 0 {name=l254 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1800 1500 0 0 {name=l255 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1840 1500 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 1500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1470 0 0 {name=l257 sig_type=std_logic lab=VOP}
-C {devices/lab_pin.sym} 2080 1530 0 0 {name=l258 sig_type=std_logic lab=VSS}
-T {output wiring} 2120 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2340 1500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1470 0 0 {name=l259 sig_type=std_logic lab=VON}
-C {devices/lab_pin.sym} 2340 1530 0 0 {name=l260 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1500 0 0 {name=MTAIL2 l=1u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=15.3p ad=13.6p ps=96.12u pd=85.44u}
