@@ -45,15 +45,9 @@ build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst %,build/layout/%.gds,ota cap_array sc_integrator)
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota cap_array sc_network)
 
-layout: $(LAYOUTS) build/layout/ota.spice
-
-# the drawn cell's reference netlist leaves out the schematic's estimated wire loads,
-# which the extracted capacitance replaces
-build/layout/%.spice: build/cells/%.spice
-	@mkdir -p $(@D)
-	grep -v ' cparasitic ' $< >$@
+layout: $(LAYOUTS)
 
 # magic exits 0 after a script error, so its log and every output are checked
 $(LAYOUTS) &: layout/stage.tcl layout/pcell.py

@@ -16,10 +16,10 @@ set ota_rows {
         {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
     }}
     {2.0 {
-        {M6A p 32 0.5 4 2 {VON VCP SN VDD} a}
-        {M6B p 32 0.5 4 2 {VOP VCP SP VDD} a}
-        {MVCP2 p 8 0.5 1 1 {VCP VCP XCP VDD}}
-        {MVCP3 p 2 1 1 1 {XCP VCP VDD VDD}}
+        {M6A p 64 0.5 8 2 {VON VCP SN VDD} a}
+        {M6B p 64 0.5 8 2 {VOP VCP SP VDD} a}
+        {MVCP2 p 16 0.5 2 1 {VCP VCP XCP VDD}}
+        {MVCP3 p 4 1 1 1 {XCP VCP VDD VDD}}
         {MB0A p 2 0.5 1 1 {GA FN BT0 VDD}}
         {MB0B p 2 0.5 1 1 {BD0 VRF BT0 VDD}}
         {MB1A p 2 0.5 1 1 {GB FP BT1 VDD}}
@@ -43,8 +43,8 @@ set ota_rows {
         {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
     }}
     {1.2 {
-        {M3A n 60 1 16 4 {FN IBN VSS VSS} a}
-        {M3B n 60 1 16 4 {FP IBN VSS VSS} a}
+        {M3A n 100 1 25 5 {FN IBN VSS VSS} a}
+        {M3B n 100 1 25 5 {FP IBN VSS VSS} a}
         {M4A n 48 1 12 4 {FN CMCTRL VSS VSS} b}
         {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
     }}
@@ -52,6 +52,7 @@ set ota_rows {
         {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
         {M2 p 64 0.4 8 4 {FP VIN TAIL TAIL} a}
         {MTAIL p 200 1 40 1 {TAIL IBP VDD VDD}}
+        {MTAIL2 p 80 1 16 1 {TAIL IBP VDD VDD}}
     }}
 }
 
@@ -66,7 +67,7 @@ set cmfb_branches {
 set cmfb_switch {nmos 1 0.13 pmos 2 0.13}
 set cmfb_cap 5.77
 set sense_cap 8.16
-set vref_resistor {0.5 40}
+set vref_resistor {0.5 34}
 
 # the branches of one output sit side by side with their output switches in the middle,
 # so that the output and plate tracks stay short
@@ -103,8 +104,8 @@ set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
 
-# sc_network integrator switches, under the capacitor array, and their steering gates and resistors;
-# fingers of at most 4 um keep the row low (the estimator switches are not drawn yet)
+# sc_network switches under the capacitor array, with the steering gates and their resistors;
+# fingers of at most 4 um keep the rows low
 proc integrator_side {side} {
     if {$side eq "P"} {
         lassign {P VGN INP OUTP GAP GBP} s vg in out ga gb
@@ -112,36 +113,68 @@ proc integrator_side {side} {
         lassign {N VGP INN OUTN GAN GBN} s vg in out ga gb
     }
     return [list \
-        [list SPDB$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
+        [list SPDBS$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
         [list SSI${s}N n 8 0.13 2 1 [list BS$s P1D $in VSS]] \
         [list SSI${s}P p 16 0.13 4 1 [list BS$s P1DB $in VDD]] \
         [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]] \
-        [list SPDT$s n 1 0.13 1 1 [list TS$s PD VCMI VSS]] \
+        [list SPDTS$s n 1 0.13 1 1 [list TS$s PD VCMI VSS]] \
         [list SST1$s n 2 0.13 1 1 [list TS$s P1 VCMI VSS]] \
         [list SST2$s n 8 0.13 2 1 [list TS$s P2 $vg VSS]] \
         [list SRG$s n 2 0.13 1 1 [list $vg RST VCMI VSS]] \
-        [list SDT2$s n 16 0.13 4 1 [list TD$s P2 $vg VSS]] \
+        [list SDT2$s n 8 0.13 2 1 [list TD$s P2 $vg VSS]] \
         [list SDT1$s n 4 0.13 1 1 [list TD$s P1 VCMI VSS]] \
         [list SPDTD$s n 1 0.13 1 1 [list TD$s PD VCMI VSS]] \
-        [list SDAP$s p 12 0.13 3 1 [list BDA$s $ga VREFP VDD]] \
+        [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
         [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
-        [list SDBP$s p 12 0.13 3 1 [list BDB$s $gb VREFP VDD]] \
+        [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
         [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]] \
         [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
         [list SRO${s}P p 4 0.13 1 1 [list $out RSTB VCM VDD]]]
 }
 
-set integrator_rows [list \
+# one estimator network: the held output A, the input U and the reference R on their plates,
+# each plate reset in phase 2, the summing plate reset to VREFP, and every node tied in power-down
+proc estimator_switches {name out in sample reset} {
+    set a BA$name
+    set u BU$name
+    set r BR$name
+    set top EST$name
+    return [list \
+        [list SEA${name}N n 2 0.13 1 1 [list $a P1D $out VSS]] \
+        [list SEA${name}P p 4 0.13 1 1 [list $a P1DB $out VDD]] \
+        [list SEAR${name}N n 1 0.13 1 1 [list $a P2E VCM VSS]] \
+        [list SEAR${name}P p 2 0.13 1 1 [list $a P2EB VCM VDD]] \
+        [list SPDBA$name n 1 0.13 1 1 [list $a PD VCM VSS]] \
+        [list SEU${name}N n 1.75 0.13 1 1 [list $u P1D $in VSS]] \
+        [list SEU${name}P p 3.5 0.13 1 1 [list $u P1DB $in VDD]] \
+        [list SEUR${name}N n 1 0.13 1 1 [list $u P2E VCM VSS]] \
+        [list SEUR${name}P p 2 0.13 1 1 [list $u P2EB VCM VDD]] \
+        [list SPDBU$name n 1 0.13 1 1 [list $u PD VCM VSS]] \
+        [list SER${name}N n 2 0.13 1 1 [list $r P1D $sample VSS]] \
+        [list SER${name}P p 4 0.13 1 1 [list $r P1DB $sample VDD]] \
+        [list SERR${name}N n 1 0.13 1 1 [list $r P2E $reset VSS]] \
+        [list SERR${name}P p 2 0.13 1 1 [list $r P2EB $reset VDD]] \
+        [list SPDBR$name n 1 0.13 1 1 [list $r PD VREFN VSS]] \
+        [list SET${name}N n 1 0.13 1 1 [list $top P2E VREFP VSS]] \
+        [list SET${name}P p 2 0.13 1 1 [list $top P2EB VREFP VDD]] \
+        [list SPDEST$name n 1 0.13 1 1 [list $top PD VCM VSS]]]
+}
+
+# rows from the bottom: the low and high estimators, the steering gates, then the integrator
+# switches next to the main array
+set sc_rows [list \
+    [list 1.5 [concat [estimator_switches LP OUTN INN VREFN VREFP] [estimator_switches LN OUTP INP VREFP VREFN]]] \
+    [list 1.5 [concat [estimator_switches HP OUTP INP VREFN VREFP] [estimator_switches HN OUTN INN VREFP VREFN]]] \
     {1.5 {
         {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
-        {XRGGAP rhigh 0.5 6 {GAPR GAP}}
+        {XRGGAP rhigh 0.5 5 {GAPR GAP}}
         {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B P2D VDD VDD VSS VSS}}
-        {XRGGBP rhigh 0.5 6 {GBPR GBP}}
+        {XRGGBP rhigh 0.5 5 {GBPR GBP}}
         {XRSTB kit sg13g2_inv_1 {Y RSTB A RST VDD VDD VSS VSS}}
         {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B P2D VDD VDD VSS VSS}}
-        {XRGGAN rhigh 0.5 6 {GANR GAN}}
+        {XRGGAN rhigh 0.5 5 {GANR GAN}}
         {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
-        {XRGGBN rhigh 0.5 6 {GBNR GBN}}
+        {XRGGBN rhigh 0.5 5 {GBNR GBN}}
     }} \
     [list 1.5 [concat [integrator_side P] [integrator_side N]]]]
 
@@ -514,7 +547,9 @@ proc route_channel {index} {
 
 # a net in two channels, or a port, gets a metal5 trunk near the middle of its stubs;
 # trunks keep clear of each other and of the metal5 that the capacitor row brings up
-proc route_trunks {ports {external {}}} {
+# a net with anchors (x and top of a metal3 trunk above) gets its trunks there, run up to a via stack
+# on the anchor's lowest track
+proc route_trunks {ports {anchors {}}} {
     global stubs tracks channels trunk_pitch
     set channel_count [dict create]
     set columns [dict create]
@@ -529,8 +564,8 @@ proc route_trunks {ports {external {}}} {
     }
     set placed {}
     set trunk_x [dict create]
+    set labelled {}
     foreach net [lsort [dict keys $channel_count]] {
-        if {[dict get $channel_count $net] < 2 && $net ni $ports} continue
         set low {}
         set high {}
         foreach index $channels {
@@ -539,6 +574,20 @@ proc route_trunks {ports {external {}}} {
             if {$low eq "" || $ty < $low} {set low $ty}
             if {$high eq "" || $ty > $high} {set high [expr {$ty + 0.3}]}
         }
+        set span($net) [list $low $high]
+        if {![dict exists $anchors $net]} continue
+        foreach anchor [dict get $anchors $net] {
+            lassign $anchor x top
+            rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$top + 0.3}]
+            rect via4 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$top + 0.3}]
+            lappend placed [list $x $low [expr {$top + 0.3}]]
+            dict lappend trunk_x $net $x
+        }
+    }
+    foreach net [lsort [dict keys $channel_count]] {
+        if {[dict exists $trunk_x $net]} continue
+        if {[dict get $channel_count $net] < 2 && $net ni $ports} continue
+        lassign $span($net) low high
         set sorted [lsort -real [dict get $columns $net]]
         set middle [lindex $sorted [expr {[llength $sorted] / 2}]]
         for {set k 0} {1} {incr k} {
@@ -555,13 +604,16 @@ proc route_trunks {ports {external {}}} {
             if {$free} break
         }
         lappend placed [list $x $low $high]
-        dict set trunk_x $net $x
+        dict lappend trunk_x $net $x
         rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$high + 0.3}]
-        if {$net in $ports} {
-            box values [snap [expr {$x - 0.15}]]um [snap $low]um [snap [expr {$x + 0.15}]]um [snap [expr {$low + 0.3}]]um
-            label $net c metal5
-            port make
-        }
+    }
+    dict for {net xs} $trunk_x {
+        if {$net ni $ports} continue
+        set x [lindex $xs 0]
+        set low [lindex $span($net) 0]
+        box values [snap [expr {$x - 0.15}]]um [snap $low]um [snap [expr {$x + 0.15}]]um [snap [expr {$low + 0.3}]]um
+        label $net c metal5
+        port make
     }
 
     foreach index $channels {
@@ -571,21 +623,17 @@ proc route_trunks {ports {external {}}} {
                 lindex $stub 1
             }]
             if {[dict exists $trunk_x $net]} {
-                set x [dict get $trunk_x $net]
-                lappend xs $x
-                rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
-            }
-            if {$index == [lindex $channels end] && [dict exists $external $net]} {
-                lassign [dict get $external $net] x low
-                lappend xs $x
-                rect metal3 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$low + 0.3}]
-                rect via3 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
+                foreach x [dict get $trunk_x $net] {
+                    lappend xs $x
+                    rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
+                }
             }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
             rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
         }
     }
+    return [dict keys $trunk_x]
 }
 
 # kit cells keep their own layers only when read read-only
@@ -680,6 +728,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
     }
     set width [expr {$columns * $pitch_x}]
     set span [expr {[tcl::mathop::+ {*}$pitches] + 0.6}]
+    set recorded {}
     if {$trunk_side eq "left"} {set trunk [expr {$xstart - $span}]} else {set trunk [expr {$xstart + $width + 0.6}]}
     foreach net $order pitch $pitches {
         set low {}
@@ -700,7 +749,10 @@ proc array_section {size pitch_y grid xstart trunk_side} {
         rect metal3 [expr {$trunk - 0.15}] $low [expr {$trunk + 0.15}] [expr {$high + 0.6}]
         box values [snap [expr {$trunk - 0.15}]]um [snap $low]um [snap [expr {$trunk + 0.15}]]um [snap [expr {$low + 0.3}]]um
         label $net c metal3
-        if {![dict exists $array_trunks $net]} {dict set array_trunks $net [list $trunk $low]}
+        if {$net ni $recorded} {
+            lappend recorded $net
+            dict lappend array_trunks $net [list $trunk $low]
+        }
         set trunk [expr {$trunk + $pitch}]
     }
     return [expr {$xstart + $width}]
@@ -780,27 +832,39 @@ proc draw_ota {} {
     gds write ota.gds
 }
 
-# the switches' plate tracks in the top channel run left to the array's metal3 trunks
-proc draw_sc_integrator {} {
-    global integrator_rows sc_ports array_trunks tracks channels
-    set height [draw_rows sc_integrator $integrator_rows]
+# every array net runs on its own trunks from the switch channels up to the array's trunks;
+# ports that no device uses get a labelled metal5 pad right of the rows
+proc draw_sc_network {} {
+    global sc_rows sc_ports array_trunks
+    set height [draw_rows sc_network $sc_rows]
     set base [expr {$height + 2.0}]
     box values 0 0 0 0
     getcell cap_array child 0 0 parent 0 ${base}um
-    set external [dict create]
-    set last [lindex $channels end]
-    dict for {net spec} $array_trunks {
-        if {![dict exists $tracks($last) $net]} continue
-        lassign $spec x low
-        dict set external $net [list $x [expr {$base + $low}]]
+    set anchors [dict create]
+    dict for {net ends} $array_trunks {
+        foreach end $ends {
+            lassign $end x low
+            dict lappend anchors $net [list $x [expr {$base + $low}]]
+        }
     }
-    route_trunks $sc_ports $external
+    set routed [route_trunks $sc_ports $anchors]
     select top cell
-    gds write sc_integrator.gds
+    lassign [box values] - y x
+    set x [expr {$x + 2.0}]
+    foreach net $sc_ports {
+        if {$net in $routed} continue
+        rect metal5 $x $y [expr {$x + 0.6}] [expr {$y + 0.6}]
+        box values ${x}um ${y}um [expr {$x + 0.6}]um [expr {$y + 0.6}]um
+        label $net c metal5
+        port make
+        set y [expr {$y + 1.5}]
+    }
+    select top cell
+    gds write sc_network.gds
 }
 
 read_kit_cells
 draw_ota
 draw_cap_array
-draw_sc_integrator
+draw_sc_network
 quit -noprompt
