@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
 .PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance layout clean
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(NETLISTS)
 
@@ -45,7 +45,7 @@ build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst %,build/layout/%.gds,ota cap_array sc_network)
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota sc_network comparator)
 
 layout: $(LAYOUTS)
 

@@ -12,7 +12,7 @@ layout = pya.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell(device, "SG13_dev", values)
 if cell is None:
-    raise SystemExit(f"SG13_dev has no device {device}")
+    raise RuntimeError(f"SG13_dev has no device {device}")
 top = layout.create_cell(name)
 top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(int(angle) // 90, False, 0, 0)))
 top.flatten(True)

@@ -106,65 +106,90 @@ set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B 
 
 # sc_network switches under the capacitor array, with the steering gates and their resistors;
 # fingers of at most 4 um keep the rows low
-proc integrator_side {side} {
+proc integrator_side {side part} {
     if {$side eq "P"} {
         lassign {P VGN INP OUTP GAP GBP} s vg in out ga gb
     } else {
         lassign {N VGP INN OUTN GAN GBN} s vg in out ga gb
     }
-    return [list \
-        [list SPDBS$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
-        [list SSI${s}N n 8 0.13 2 1 [list BS$s P1D $in VSS]] \
-        [list SSI${s}P p 16 0.13 4 1 [list BS$s P1DB $in VDD]] \
-        [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]] \
-        [list SPDTS$s n 1 0.13 1 1 [list TS$s PD VCMI VSS]] \
-        [list SST1$s n 2 0.13 1 1 [list TS$s P1 VCMI VSS]] \
-        [list SST2$s n 8 0.13 2 1 [list TS$s P2 $vg VSS]] \
-        [list SRG$s n 2 0.13 1 1 [list $vg RST VCMI VSS]] \
-        [list SDT2$s n 8 0.13 2 1 [list TD$s P2 $vg VSS]] \
-        [list SDT1$s n 4 0.13 1 1 [list TD$s P1 VCMI VSS]] \
-        [list SPDTD$s n 1 0.13 1 1 [list TD$s PD VCMI VSS]] \
-        [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
-        [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
-        [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
-        [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]] \
-        [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
-        [list SRO${s}P p 4 0.13 1 1 [list $out RSTB VCM VDD]]]
+    set parts [dict create \
+        top [list \
+            [list SST1$s n 2 0.13 1 1 [list TS$s P1 VCMI VSS]] \
+            [list SST2$s n 8 0.13 2 1 [list TS$s P2 $vg VSS]] \
+            [list SRG$s n 2 0.13 1 1 [list $vg RST VCMI VSS]] \
+            [list SDT2$s n 8 0.13 2 1 [list TD$s P2 $vg VSS]] \
+            [list SDT1$s n 4 0.13 1 1 [list TD$s P1 VCMI VSS]] \
+            [list SPDTS$s n 1 0.13 1 1 [list TS$s PD VCMI VSS]] \
+            [list SPDTD$s n 1 0.13 1 1 [list TD$s PD VCMI VSS]]] \
+        sample [list \
+            [list SPDBS$s n 1 0.13 1 1 [list BS$s PD VCMI VSS]] \
+            [list SSI${s}N n 8 0.13 2 1 [list BS$s P1D $in VSS]] \
+            [list SSI${s}P p 16 0.13 4 1 [list BS$s P1DB $in VDD]] \
+            [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]]] \
+        steer [list \
+            [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
+            [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
+            [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
+            [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]]] \
+        reset [list \
+            [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
+            [list SRO${s}P p 4 0.13 1 1 [list $out RSTB VCM VDD]]]]
+    return [dict get $parts $part]
 }
 
 # one estimator network: the held output A, the input U and the reference R on their plates,
 # each plate reset in phase 2, the summing plate reset to VREFP, and every node tied in power-down
-proc estimator_switches {name out in sample reset} {
+proc estimator_switches {name out in sample reset part} {
     set a BA$name
     set u BU$name
     set r BR$name
     set top EST$name
-    return [list \
-        [list SEA${name}N n 2 0.13 1 1 [list $a P1D $out VSS]] \
-        [list SEA${name}P p 4 0.13 1 1 [list $a P1DB $out VDD]] \
-        [list SEAR${name}N n 1 0.13 1 1 [list $a P2E VCM VSS]] \
-        [list SEAR${name}P p 2 0.13 1 1 [list $a P2EB VCM VDD]] \
-        [list SPDBA$name n 1 0.13 1 1 [list $a PD VCM VSS]] \
-        [list SEU${name}N n 1.75 0.13 1 1 [list $u P1D $in VSS]] \
-        [list SEU${name}P p 3.5 0.13 1 1 [list $u P1DB $in VDD]] \
-        [list SEUR${name}N n 1 0.13 1 1 [list $u P2E VCM VSS]] \
-        [list SEUR${name}P p 2 0.13 1 1 [list $u P2EB VCM VDD]] \
-        [list SPDBU$name n 1 0.13 1 1 [list $u PD VCM VSS]] \
-        [list SER${name}N n 2 0.13 1 1 [list $r P1D $sample VSS]] \
-        [list SER${name}P p 4 0.13 1 1 [list $r P1DB $sample VDD]] \
-        [list SERR${name}N n 1 0.13 1 1 [list $r P2E $reset VSS]] \
-        [list SERR${name}P p 2 0.13 1 1 [list $r P2EB $reset VDD]] \
-        [list SPDBR$name n 1 0.13 1 1 [list $r PD VREFN VSS]] \
-        [list SET${name}N n 1 0.13 1 1 [list $top P2E VREFP VSS]] \
-        [list SET${name}P p 2 0.13 1 1 [list $top P2EB VREFP VDD]] \
-        [list SPDEST$name n 1 0.13 1 1 [list $top PD VCM VSS]]]
+    set parts [dict create \
+        inputs [list \
+            [list SEA${name}N n 2 0.13 1 1 [list $a P1D $out VSS]] \
+            [list SEA${name}P p 4 0.13 1 1 [list $a P1DB $out VDD]] \
+            [list SEU${name}N n 1.75 0.13 1 1 [list $u P1D $in VSS]] \
+            [list SEU${name}P p 3.5 0.13 1 1 [list $u P1DB $in VDD]]] \
+        rest [list \
+            [list SEAR${name}N n 1 0.13 1 1 [list $a P2E VCM VSS]] \
+            [list SEAR${name}P p 2 0.13 1 1 [list $a P2EB VCM VDD]] \
+            [list SPDBA$name n 1 0.13 1 1 [list $a PD VCM VSS]] \
+            [list SEUR${name}N n 1 0.13 1 1 [list $u P2E VCM VSS]] \
+            [list SEUR${name}P p 2 0.13 1 1 [list $u P2EB VCM VDD]] \
+            [list SPDBU$name n 1 0.13 1 1 [list $u PD VCM VSS]] \
+            [list SER${name}N n 2 0.13 1 1 [list $r P1D $sample VSS]] \
+            [list SER${name}P p 4 0.13 1 1 [list $r P1DB $sample VDD]] \
+            [list SERR${name}N n 1 0.13 1 1 [list $r P2E $reset VSS]] \
+            [list SERR${name}P p 2 0.13 1 1 [list $r P2EB $reset VDD]] \
+            [list SPDBR$name n 1 0.13 1 1 [list $r PD VREFN VSS]] \
+            [list SET${name}N n 1 0.13 1 1 [list $top P2E VREFP VSS]] \
+            [list SET${name}P p 2 0.13 1 1 [list $top P2EB VREFP VDD]] \
+            [list SPDEST$name n 1 0.13 1 1 [list $top PD VCM VSS]]]]
+    return [dict get $parts $part]
 }
 
-# rows from the bottom: the low and high estimators, the steering gates, then the integrator
-# switches next to the main array
+set estimators {
+    HP {OUTP INP VREFN VREFP}
+    LN {OUTP INP VREFP VREFN}
+    HN {OUTN INN VREFP VREFN}
+    LP {OUTN INN VREFN VREFP}
+}
+
+proc estimator_row {names part} {
+    global estimators
+    set devices {}
+    foreach name $names {
+        lappend devices {*}[estimator_switches $name {*}[dict get $estimators $name] $part]
+    }
+    return $devices
+}
+
+# rows from the bottom: the estimators' reset, reference and power-down switches, the steering gates,
+# the integrator switches with the summing-node ones first, because the main array's trunks are on its
+# left, then the switches on the amplifier outputs and the stage inputs next to the array
 set sc_rows [list \
-    [list 1.5 [concat [estimator_switches LP OUTN INN VREFN VREFP] [estimator_switches LN OUTP INP VREFP VREFN]]] \
-    [list 1.5 [concat [estimator_switches HP OUTP INP VREFN VREFP] [estimator_switches HN OUTN INN VREFP VREFN]]] \
+    [list 1.5 [estimator_row {LP LN} rest]] \
+    [list 1.5 [estimator_row {HP HN} rest]] \
     {1.5 {
         {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
         {XRGGAP rhigh 0.5 5 {GAPR GAP}}
@@ -176,10 +201,42 @@ set sc_rows [list \
         {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
         {XRGGBN rhigh 0.5 5 {GBNR GBN}}
     }} \
-    [list 1.5 [concat [integrator_side P] [integrator_side N]]]]
+    [list 1.5 [concat [integrator_side P top] [integrator_side N top] [integrator_side P sample] \
+        [integrator_side N sample] [integrator_side P steer] [integrator_side N steer]]] \
+    [list 1.5 [concat [integrator_side P reset] [integrator_side N reset] [estimator_row {HP LN HN LP} inputs]]]]
 
 set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P2B P1D P1DB P2D P2DB
     P2E P2EB RST ESTHP ESTHN ESTLP ESTLN EHI ELO PD}
+
+# comparator: output latch and buffer, the input pair and the latch below the reset devices;
+# the input pair is placed ABBA with dummies, as is each latch pair
+set comparator_rows {
+    {1.5 {
+        {x1 kit sg13g2_inv_1 {Y NP A OP VDD VDD VSS VSS}}
+        {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
+        {x3 kit sg13g2_nor2b_1 {Y SET A NN B_N NP VDD VDD VSS VSS}}
+        {x5 kit sg13g2_nor2_1 {Y QB A SET B Q VDD VDD VSS VSS}}
+        {x4 kit sg13g2_nor2_1 {Y Q A CLR B QB VDD VDD VSS VSS}}
+        {x6 kit sg13g2_buf_2 {X OUT A Q VDD VDD VSS VSS}}
+    }}
+    {1.5 {
+        {MTAIL n 1 0.5 1 1 {TAIL CLK VSS VSS}}
+        {MINP n 16 0.5 4 2 {DP INP TAIL VSS} a}
+        {MINN n 16 0.5 4 2 {DN INN TAIL VSS} a}
+        {MLNP n 4 0.5 2 2 {OP ON DP VSS} b}
+        {MLNN n 4 0.5 2 2 {ON OP DN VSS} b}
+    }}
+    {1.5 {
+        {MRDP p 0.5 0.13 1 1 {DP CLK VDD VDD}}
+        {MROP p 0.5 0.13 1 1 {OP CLK VDD VDD}}
+        {MLPP p 2 0.26 2 2 {OP ON VDD VDD} a}
+        {MLPN p 2 0.26 2 2 {ON OP VDD VDD} a}
+        {MRON p 0.5 0.13 1 1 {ON CLK VDD VDD}}
+        {MRDN p 0.5 0.13 1 1 {DN CLK VDD VDD}}
+    }}
+}
+
+set comparator_ports {VDD VSS INP INN CLK CLR OUT}
 
 # sc_network capacitor array
 # main section: 5.77 um units, rows of one side each, in the row order below; every capacitor has one
@@ -214,6 +271,10 @@ set track_pitch 1.0
 set trunk_pitch 1.0
 set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
 
+# the amplifier's output and summing nodes and the estimator summing nodes get twice the track
+# and trunk pitch, because side coupling dominates their wiring capacitance
+set wide_nets {VOP VON FN FP OUTP OUTN INP INN VGP VGN TSP TSN TDP TDN ESTHP ESTHN ESTLP ESTLN}
+
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
@@ -241,12 +302,22 @@ proc terminal {net column ybot ytop pads} {
     lappend stubs($row) [list $net $column $ybot metal3]
 }
 
+# magic names a generated cell after a short hash of its parameters, and a second parameter set with
+# the same hash silently gets the first one's layout, so every generated cell is renamed at once
+proc generate {name device args} {
+    if {[cellname list exists $name] eq "0"} {
+        cellname rename [magic::gencell_makecell sg13g2::$device {*}$args] $name
+    }
+    return $name
+}
+
 # generated device cells are cached by their parameters
 proc device_cell {type width length fingers guard} {
     global cells
     set key "$type $width $length $fingers $guard"
     if {![info exists cells($key)]} {
-        set name [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $width l $length nf $fingers \
+        set name [generate [string map {. p} ${type}mos_w${width}_l${length}_f${fingers}_g$guard] \
+            sg13_lv_${type}mos w $width l $length nf $fingers \
             guard $guard topc 1 botc 1 full_metal 1 conn_gates 1 doports 1 \
             viasrc 0 viadrn 0 viagate 0]
         load $name
@@ -270,10 +341,20 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
     load $top
     lassign $bbox bx1 by1 bx2 by2
     set last [expr {$x0 + $fingers * $pitch}]
-    set cb [expr {$last + 0.51}]
-    set cs [expr {$cb - $stub_pitch}]
-    set cd [expr {$cb - 2 * $stub_pitch}]
-    set cg [expr {$cb - 3 * $stub_pitch}]
+    # a single finger under 1 um has no room for two straps across it, so source and gate leave
+    # to the left and drain and bulk to the right, with source and drain straps side by side
+    set narrow [expr {$width < 1 && $fingers == 1}]
+    if {$narrow} {
+        set cg [expr {$x0 - 1.35}]
+        set cs [expr {$x0 - 0.45}]
+        set cd [expr {$last + 0.51}]
+        set cb [expr {$last + 1.41}]
+    } else {
+        set cb [expr {$last + 0.51}]
+        set cs [expr {$cb - $stub_pitch}]
+        set cd [expr {$cb - 2 * $stub_pitch}]
+        set cg [expr {$cb - 3 * $stub_pitch}]
+    }
     set left [expr {min($bx1, $cg - 0.3)}]
     set ox [snap [expr {$x - $left}]]
     set oy [snap [expr {$rowy - $by1}]]
@@ -293,9 +374,15 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
         set pad [list [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
         if {$k % 2} {lappend drains $pad} else {lappend sources $pad}
     }
-    terminal $source [expr {$ox + $cs}] [expr {$bottom + 0.07}] [expr {$bottom + 0.37}] $sources
-    # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
-    if {$width < 2} {set dy 0.58} else {set dy [expr {$width / 2.0 - 0.15}]}
+    if {$narrow} {
+        set sy [expr {$bottom + $width / 2.0 - 0.15}]
+        set dy [expr {$width / 2.0 - 0.15}]
+    } else {
+        set sy [expr {$bottom + 0.07}]
+        # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
+        if {$width < 2} {set dy 0.58} else {set dy [expr {$width / 2.0 - 0.15}]}
+    }
+    terminal $source [expr {$ox + $cs}] $sy [expr {$sy + 0.3}] $sources
     terminal $drain [expr {$ox + $cd}] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
     set gx [expr {$ox + $x0 + $pitch / 2.0}]
 
@@ -309,6 +396,7 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
     # bulk tap on the right edge of the guard ring
     set tx [expr {$ox + $last + 0.36}]
     set ty [expr {$bottom + $width}]
+    if {$narrow} {set ty [expr {$bottom - 0.3}]}
     terminal $bulk [expr {$ox + $cb}] [expr {$ty - 0.5}] $ty [list [list $tx [expr {$tx + 0.3}]]]
     return [expr {$ox + max($bx2, $cb + 0.3)}]
 }
@@ -349,7 +437,7 @@ proc place_cell {name x} {
 # mim capacitor: bottom plate up on metal5 at its left edge, top plate up on TopMetal1 at its middle
 proc place_cap {instance size top_net bottom_net x} {
     global stubs row
-    set name [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 1]
+    set name [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
     lassign [place_cell $name $x] ox oy bbox
     identify $instance
     lassign $bbox bx1 by1 bx2 by2
@@ -370,6 +458,18 @@ set kit_pins {
     sg13g2_nand2_1 {
         B {0.33 0.62 1.535 1.835 -0.45} Y {0.83 1.09 2.5 2.8 -1.35} A {1.29 1.59 1.535 1.835 2.4}
         VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.3}
+    }
+    sg13g2_nor2_1 {
+        A {0.36 0.66 1.535 1.835 -0.45} B {1.26 1.56 1.535 1.835 2.4} Y {1.26 1.56 2.5 2.8 -1.35}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.3}
+    }
+    sg13g2_nor2b_1 {
+        B_N {0.29 0.6 1.535 1.835 -0.45} A {1.75 2.04 1.535 1.835 2.85} Y {1.75 2.04 2.5 2.8 -1.35}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.75}
+    }
+    sg13g2_buf_2 {
+        X {0.975 1.235 2.0 2.3 -0.45} A {1.79 2.09 1.535 1.835 2.85}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.75}
     }
     sg13g2_and2_1 {
         A {0.2 0.68 0.5 0.8 -0.45} B {0.82 1.12 1.535 1.835 -1.35} X {2.04 2.275 2.5 2.8 2.95}
@@ -489,12 +589,20 @@ proc place_row {gap devices} {
 
 # channel above each row: one m4 track per net, m3 stubs up to it
 # signal tracks alternate with quiet ones, so that the two halves of a differential net never run side by side
+# wide nets take the lowest tracks, which keeps their stubs short
 proc track_order {nets} {
-    global quiet_nets
+    global quiet_nets wide_nets
+    set wide {}
     set signals {}
     set quiet {}
     foreach net [lsort -unique $nets] {
-        if {$net in $quiet_nets} {lappend quiet $net} else {lappend signals $net}
+        if {$net in $wide_nets} {
+            lappend wide $net
+        } elseif {$net in $quiet_nets} {
+            lappend quiet $net
+        } else {
+            lappend signals $net
+        }
     }
     set half [expr {([llength $signals] + 1) / 2}]
     set first [lrange $signals 0 $half-1]
@@ -512,16 +620,20 @@ proc track_order {nets} {
             set quiet [lrange $quiet 1 end]
         }
     }
-    return [concat $order $quiet]
+    return [concat $wide $order $quiet]
 }
 
 proc route_channel {index} {
-    global stubs tracks track_pitch rowtop
+    global stubs tracks track_pitch rowtop wide_nets
     set y [expr {$rowtop + 1.5}]
     set tracks($index) [dict create]
+    set previous 0
     foreach net [track_order [lmap stub $stubs($index) {lindex $stub 0}]] {
+        set wide [expr {$net in $wide_nets}]
+        if {($wide || $previous) && [dict size $tracks($index)]} {set y [expr {$y + $track_pitch}]}
         dict set tracks($index) $net $y
         set y [expr {$y + $track_pitch}]
+        set previous $wide
     }
     foreach stub $stubs($index) {
         lassign $stub net column ybot layer
@@ -550,7 +662,7 @@ proc route_channel {index} {
 # a net with anchors (x and top of a metal3 trunk above) gets its trunks there, run up to a via stack
 # on the anchor's lowest track
 proc route_trunks {ports {anchors {}}} {
-    global stubs tracks channels trunk_pitch
+    global stubs tracks channels trunk_pitch wide_nets
     set channel_count [dict create]
     set columns [dict create]
     set blocked {}
@@ -580,7 +692,7 @@ proc route_trunks {ports {anchors {}}} {
             lassign $anchor x top
             rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$top + 0.3}]
             rect via4 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$top + 0.3}]
-            lappend placed [list $x $low [expr {$top + 0.3}]]
+            lappend placed [list $x $low [expr {$top + 0.3}] $net]
             dict lappend trunk_x $net $x
         }
     }
@@ -598,12 +710,14 @@ proc route_trunks {ports {anchors {}}} {
                 if {$x > $a && $x < $b} {set free 0; break}
             }
             foreach other $placed {
-                lassign $other ox olow ohigh
-                if {abs($x - $ox) < $trunk_pitch && $low < $ohigh + 0.6 && $high > $olow - 0.6} {set free 0; break}
+                lassign $other ox olow ohigh onet
+                set clearance $trunk_pitch
+                if {$net in $wide_nets || $onet in $wide_nets} {set clearance [expr {2 * $trunk_pitch}]}
+                if {abs($x - $ox) < $clearance && $low < $ohigh + 0.6 && $high > $olow - 0.6} {set free 0; break}
             }
             if {$free} break
         }
-        lappend placed [list $x $low $high]
+        lappend placed [list $x $low $high $net]
         dict lappend trunk_x $net $x
         rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$high + 0.3}]
     }
@@ -650,7 +764,7 @@ proc read_kit_cells {} {
 # both gaps keep TopMetal1 spacing (1.64 um) between a strap and the plates of the next units
 proc array_section {size pitch_y grid xstart trunk_side} {
     global array_trunks
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 1]
+    set cell [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
     load $cell
     select top cell
     lassign [box values] bx1 by1 bx2 by2
@@ -662,6 +776,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
     set section_nets {}
     set section_tops {}
     set track_rows {}
+    set reach [dict create]
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$r * $pitch_y}]
         set tops {}
@@ -673,12 +788,14 @@ proc array_section {size pitch_y grid xstart trunk_side} {
         }
 
         # dummies: their top plates drop onto the middle track, where the strap stays on the plate
+        # the tracks spread over the plate height, since their side coupling loads the amplifier output
         set unders [linsert $unders [expr {[llength $unders] / 2}] VSS]
         set tracks {}
-        set ty [expr {$y + ($plate - 0.6 * [llength $unders]) / 2.0 + 0.15}]
+        set spread [expr {min(1.5, ($plate - 0.9) / ([llength $unders] - 1))}]
+        set ty [expr {$y + ($plate - $spread * ([llength $unders] - 1) - 0.3) / 2.0}]
         foreach net $unders {
             lappend tracks $net $ty
-            set ty [expr {$ty + 0.6}]
+            set ty [expr {$ty + $spread}]
         }
 
         # top-plate tracks in the gap, 0.9 um apart and between VSS shields
@@ -703,6 +820,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
             set bottom_y [lindex $tracks [expr {[lsearch $tracks $bottom_net] + 1}]]
             set middle [expr {$x + $plate / 2.0}]
             rect via4 [expr {$middle - 0.15}] $bottom_y [expr {$middle + 0.15}] [expr {$bottom_y + 0.3}]
+            dict lappend reach "$r $bottom_net" $middle
             set top_y [expr {[lindex $tracks [expr {[lsearch $tracks $top_net] + 1}]] + 0.15}]
             set island [expr {$x + $plate + 1.55}]
             set low [expr {min($top_y - 0.82, $y + 0.8)}]
@@ -710,6 +828,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
             rect metal6 [expr {$x + $plate - 0.8}] $low [expr {$island + 0.63}] $high
             rect via5 [expr {$island - 0.31}] [expr {$top_y - 0.31}] [expr {$island + 0.31}] [expr {$top_y + 0.31}]
             rect via4 [expr {$island - 0.15}] [expr {$top_y - 0.15}] [expr {$island + 0.15}] [expr {$top_y + 0.15}]
+            dict lappend reach "$r $top_net" $island
         }
     }
 
@@ -718,28 +837,33 @@ proc array_section {size pitch_y grid xstart trunk_side} {
     set order {}
     set pitches {}
     foreach net $section_nets {
-        if {$net ni $section_tops} {lappend order $net; lappend pitches 0.6}
+        if {$net ni $section_tops} {lappend order $net; lappend pitches 2.0}
     }
     lappend order VSS
-    lappend pitches 1.2
+    lappend pitches 2.0
     foreach net $section_tops {
         lappend order $net VSS
-        lappend pitches 1.2 1.2
+        lappend pitches 2.0 2.0
     }
     set width [expr {$columns * $pitch_x}]
     set span [expr {[tcl::mathop::+ {*}$pitches] + 0.6}]
     set recorded {}
     if {$trunk_side eq "left"} {set trunk [expr {$xstart - $span}]} else {set trunk [expr {$xstart + $width + 0.6}]}
+    # a signal track ends at its last via, a VSS track runs the whole row
     foreach net $order pitch $pitches {
         set low {}
         set high {}
+        set r 0
         foreach tracks $track_rows {
+            incr r
             foreach {name ty} $tracks {
                 if {$name ne $net} continue
+                set xs [list $xstart [expr {$xstart + $width}]]
+                if {$net ne "VSS"} {set xs [dict get $reach "[expr {$r - 1}] $net"]}
                 if {$trunk_side eq "left"} {
-                    rect metal4 [expr {$trunk - 0.15}] $ty [expr {$xstart + $width}] [expr {$ty + 0.3}]
+                    rect metal4 [expr {$trunk - 0.15}] $ty [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.3}]
                 } else {
-                    rect metal4 $xstart $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
+                    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
                 }
                 rect via3 [expr {$trunk - 0.15}] $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
                 if {$low eq "" || $ty < $low} {set low $ty}
@@ -799,8 +923,6 @@ proc draw_cap_array {} {
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
     set right [array_section $main_unit $main_pitch $main 0 left]
     array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
-    select top cell
-    gds write cap_array.gds
 }
 
 # rows from the bottom, each with its channel above; returns the top of the last channel
@@ -863,8 +985,17 @@ proc draw_sc_network {} {
     gds write sc_network.gds
 }
 
+proc draw_comparator {} {
+    global comparator_rows comparator_ports
+    draw_rows comparator $comparator_rows
+    route_trunks $comparator_ports
+    select top cell
+    gds write comparator.gds
+}
+
 read_kit_cells
 draw_ota
 draw_cap_array
 draw_sc_network
+draw_comparator
 quit -noprompt
