@@ -128,8 +128,10 @@ proc integrator_side {side part} {
             [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]]] \
         steer [list \
             [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
+            [list XRG$ga rhigh 0.5 5 [list ${ga}R $ga]] \
             [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
             [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
+            [list XRG$gb rhigh 0.5 5 [list ${gb}R $gb]] \
             [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]]] \
         reset [list \
             [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
@@ -185,21 +187,18 @@ proc estimator_row {names part} {
 }
 
 # rows from the bottom: the estimators' reset, reference and power-down switches, the steering gates,
-# the integrator switches with the summing-node ones first, because the main array's trunks are on its
-# left, then the switches on the amplifier outputs and the stage inputs next to the array
+# the integrator switches, then the switches on the amplifier outputs and the stage inputs next to the
+# array; each steering resistor sits between the two switches that it drives, to keep the slow gate
+# node short
 set sc_rows [list \
     [list 1.5 [estimator_row {LP LN} rest]] \
     [list 1.5 [estimator_row {HP HN} rest]] \
     {1.5 {
         {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
-        {XRGGAP rhigh 0.5 5 {GAPR GAP}}
         {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B P2D VDD VDD VSS VSS}}
-        {XRGGBP rhigh 0.5 5 {GBPR GBP}}
         {XRSTB kit sg13g2_inv_1 {Y RSTB A RST VDD VDD VSS VSS}}
         {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B P2D VDD VDD VSS VSS}}
-        {XRGGAN rhigh 0.5 5 {GANR GAN}}
         {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
-        {XRGGBN rhigh 0.5 5 {GBNR GBN}}
     }} \
     [list 1.5 [concat [integrator_side P top] [integrator_side N top] [integrator_side P sample] \
         [integrator_side N sample] [integrator_side P steer] [integrator_side N steer]]] \
@@ -271,9 +270,11 @@ set track_pitch 1.0
 set trunk_pitch 1.0
 set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
 
-# the amplifier's output and summing nodes and the estimator summing nodes get twice the track
-# and trunk pitch, because side coupling dominates their wiring capacitance
-set wide_nets {VOP VON FN FP OUTP OUTN INP INN VGP VGN TSP TSN TDP TDN ESTHP ESTHN ESTLP ESTLN}
+# the amplifier's output and summing nodes, the steering gates and the estimator summing nodes
+# get the lowest tracks and twice the track and trunk pitch, because their wiring capacitance slows
+# the integrator's settling, and side coupling dominates it
+set wide_nets {VOP VON FN FP OUTP OUTN INP INN VGP VGN TSP TSN TDP TDN GAP GBP GAN GBN
+    ESTHP ESTHN ESTLP ESTLN}
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -761,7 +762,7 @@ proc read_kit_cells {} {
 # bottom plates drop onto tracks under their row; top plates leave on TopMetal1 into the gap right of
 # their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
 # track runs under another capacitor's bottom plate
-# both gaps keep TopMetal1 spacing (1.64 um) between a strap and the plates of the next units
+# the gap right of a unit keeps TopMetal1 spacing (1.64 um) between a strap and the next unit's plate
 proc array_section {size pitch_y grid xstart trunk_side} {
     global array_trunks
     set cell [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
@@ -776,7 +777,6 @@ proc array_section {size pitch_y grid xstart trunk_side} {
     set section_nets {}
     set section_tops {}
     set track_rows {}
-    set reach [dict create]
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$r * $pitch_y}]
         set tops {}
@@ -798,23 +798,55 @@ proc array_section {size pitch_y grid xstart trunk_side} {
             set ty [expr {$ty + $spread}]
         }
 
-        # top-plate tracks in the gap, 0.9 um apart and between VSS shields
-        set ty [expr {$y + $plate + 0.3}]
-        lappend tracks VSS $ty
+        # top-plate tracks spread over the gap above the row, the highest low enough that its strap
+        # keeps TopMetal1 spacing to the row above
+        set gap [expr {$pitch_y - $plate}]
+        set low [expr {$y + $plate + 0.6}]
+        set high [expr {$y + $plate + min(4.05, $gap - 1.7)}]
+        set k 0
         foreach net $tops {
-            set ty [expr {$ty + 1.2}]
-            lappend tracks $net $ty
+            if {[llength $tops] == 1} {
+                set center [expr {$y + $plate + $gap / 2.0}]
+            } else {
+                set center [expr {$low + ($high - $low) * $k / ([llength $tops] - 1)}]
+            }
+            lappend tracks $net [expr {$center - 0.15}]
+            incr k
         }
-        lappend tracks VSS [expr {$ty + 1.2}]
         foreach net [concat $unders $tops] {
             if {$net ni $section_nets && $net ne "VSS"} {lappend section_nets $net}
             if {$net in $tops && $net ni $section_tops} {lappend section_tops $net}
         }
         lappend track_rows $tracks
+    }
 
+    # trunks beside the section or in a spine between its middle columns, one per net, 2 um apart
+    set order {}
+    foreach net $section_nets {
+        if {$net ni $section_tops} {lappend order $net}
+    }
+    lappend order VSS {*}$section_tops
+    set span [expr {2.0 * [llength $order] + 0.6}]
+    set spine_after $columns
+    set width [expr {$columns * $pitch_x}]
+    switch $trunk_side {
+        left {set trunk [expr {$xstart - $span + 0.3}]}
+        right {set trunk [expr {$xstart + $width + 0.9}]}
+        spine {
+            set spine_after [expr {$columns / 2 - 1}]
+            set trunk [expr {$xstart + ($spine_after + 1) * $pitch_x + 0.3}]
+            set width [expr {$width + $span}]
+        }
+    }
+
+    set reach [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$r * $pitch_y}]
+        set tracks [lindex $track_rows $r]
         for {set c 0} {$c < $columns} {incr c} {
             lassign [lindex $grid $r $c] top_net bottom_net
             set x [expr {$xstart + $c * $pitch_x}]
+            if {$c > $spine_after} {set x [expr {$x + $span}]}
             box values 0 0 0 0
             getcell $cell child 0 0 parent [snap [expr {$x - $bx1}]]um [snap [expr {$y - $by1}]]um
             set bottom_y [lindex $tracks [expr {[lsearch $tracks $bottom_net] + 1}]]
@@ -832,43 +864,23 @@ proc array_section {size pitch_y grid xstart trunk_side} {
         }
     }
 
-    # trunks beside the section, one per net, labelled for the switches that will sit there;
-    # top-plate trunks stand between VSS trunks
-    set order {}
-    set pitches {}
-    foreach net $section_nets {
-        if {$net ni $section_tops} {lappend order $net; lappend pitches 2.0}
-    }
-    lappend order VSS
-    lappend pitches 2.0
-    foreach net $section_tops {
-        lappend order $net VSS
-        lappend pitches 2.0 2.0
-    }
-    set width [expr {$columns * $pitch_x}]
-    set span [expr {[tcl::mathop::+ {*}$pitches] + 0.6}]
+    # a signal track runs from its trunk to its furthest via, a VSS track along the whole row
     set recorded {}
-    if {$trunk_side eq "left"} {set trunk [expr {$xstart - $span}]} else {set trunk [expr {$xstart + $width + 0.6}]}
-    # a signal track ends at its last via, a VSS track runs the whole row
-    foreach net $order pitch $pitches {
+    foreach net $order {
         set low {}
         set high {}
         set r 0
         foreach tracks $track_rows {
-            incr r
             foreach {name ty} $tracks {
                 if {$name ne $net} continue
-                set xs [list $xstart [expr {$xstart + $width}]]
-                if {$net ne "VSS"} {set xs [dict get $reach "[expr {$r - 1}] $net"]}
-                if {$trunk_side eq "left"} {
-                    rect metal4 [expr {$trunk - 0.15}] $ty [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.3}]
-                } else {
-                    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
-                }
+                set xs [list $trunk [expr {$xstart + 0.15}] [expr {$xstart + $width - 0.15}]]
+                if {$net ne "VSS"} {set xs [list $trunk {*}[dict get $reach "$r $net"]]}
+                rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $ty [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.3}]
                 rect via3 [expr {$trunk - 0.15}] $ty [expr {$trunk + 0.15}] [expr {$ty + 0.3}]
                 if {$low eq "" || $ty < $low} {set low $ty}
                 if {$high eq "" || $ty > $high} {set high $ty}
             }
+            incr r
         }
         rect metal3 [expr {$trunk - 0.15}] $low [expr {$trunk + 0.15}] [expr {$high + 0.6}]
         box values [snap [expr {$trunk - 0.15}]]um [snap $low]um [snap [expr {$trunk + 0.15}]]um [snap [expr {$low + 0.3}]]um
@@ -877,7 +889,7 @@ proc array_section {size pitch_y grid xstart trunk_side} {
             lappend recorded $net
             dict lappend array_trunks $net [list $trunk $low]
         }
-        set trunk [expr {$trunk + $pitch}]
+        set trunk [expr {$trunk + 2.0}]
     }
     return [expr {$xstart + $width}]
 }
@@ -921,7 +933,7 @@ proc draw_cap_array {} {
     units microns
     set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
-    set right [array_section $main_unit $main_pitch $main 0 left]
+    set right [array_section $main_unit $main_pitch $main 0 spine]
     array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
 }
 
