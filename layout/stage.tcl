@@ -238,17 +238,23 @@ set comparator_rows {
 set comparator_ports {VDD VSS INP INN CLK CLR OUT}
 
 # sc_network capacitor array
-# main section: 5.77 um units, rows of one side each, in the row order below; every capacitor has one
-# mirrored pair in each row of its side (F feedback, A and B the two halves of Cd, S sampling, D dummy)
+# main section: 5.77 um units, rows of one side each, in the row order below, each row mirrored about
+# the spine (F feedback, A and B the two halves of Cd, S sampling, D dummy); the feedback units form a
+# block in the middle rows, which keeps the output and summing-node tracks short, and every capacitor
+# keeps its centroid at the middle of the array
 set main_unit 5.77
 set main_pitch 12.7
 set main_rows {P N N P P N N P}
-set main_patterns {{F A B S} {A B S F} {B S F A} {S F A B}}
-set main_last {S F A B B A F D}
+set main_patterns {{S A B S} {A B F F} {A B F F} {S A B S}}
+set main_last {S A B S S B A D}
 set main_nets {
     P {F {VGN OUTP} A {TDP BDAP} B {TDP BDBP} S {TSP BSP}}
     N {F {VGP OUTN} A {TDN BDAN} B {TDN BDBN} S {TSN BSN}}
 }
+
+# spine order: the two sides mirrored about a VSS trunk, so that the output and summing-node trunks
+# of one side never neighbour those of the other
+set main_trunks {BSP TSP BDBP BDAP TDP VGN OUTP VSS OUTN VGP TDN BDAN BDBN TSN BSN}
 
 # estimator section: 2.6 um units, four rows per network in the row order below, each row
 # mirrored about its middle unit (A the held output CA, U the input CU, R the reference CR)
@@ -763,7 +769,7 @@ proc read_kit_cells {} {
 # their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
 # track runs under another capacitor's bottom plate
 # the gap right of a unit keeps TopMetal1 spacing (1.64 um) between a strap and the next unit's plate
-proc array_section {size pitch_y grid xstart trunk_side} {
+proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
     global array_trunks
     set cell [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
     load $cell
@@ -821,11 +827,12 @@ proc array_section {size pitch_y grid xstart trunk_side} {
     }
 
     # trunks beside the section or in a spine between its middle columns, one per net, 2 um apart
-    set order {}
-    foreach net $section_nets {
-        if {$net ni $section_tops} {lappend order $net}
+    if {![llength $order]} {
+        foreach net $section_nets {
+            if {$net ni $section_tops} {lappend order $net}
+        }
+        lappend order VSS {*}$section_tops
     }
-    lappend order VSS {*}$section_tops
     set span [expr {2.0 * [llength $order] + 0.6}]
     set spine_after $columns
     set width [expr {$columns * $pitch_x}]
@@ -927,13 +934,13 @@ proc array_grid {rows patterns last nets ring} {
 proc draw_cap_array {} {
     global array_trunks
     set array_trunks [dict create]
-    global main_unit main_pitch main_rows main_patterns main_last main_nets
+    global main_unit main_pitch main_rows main_patterns main_last main_nets main_trunks
     global estimator_unit estimator_pitch estimator_rows estimator_patterns estimator_nets
     load cap_array
     units microns
     set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
-    set right [array_section $main_unit $main_pitch $main 0 spine]
+    set right [array_section $main_unit $main_pitch $main 0 spine $main_trunks]
     array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
 }
 
