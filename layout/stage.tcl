@@ -128,10 +128,10 @@ proc integrator_side {side part} {
             [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]]] \
         steer [list \
             [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
-            [list XRG$ga rhigh 0.5 5 [list ${ga}R $ga]] \
+            [list XRG$ga rhigh 0.5 1 [list ${ga}R $ga]] \
             [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
             [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
-            [list XRG$gb rhigh 0.5 5 [list ${gb}R $gb]] \
+            [list XRG$gb rhigh 0.5 1 [list ${gb}R $gb]] \
             [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]]] \
         reset [list \
             [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
@@ -194,11 +194,12 @@ set sc_rows [list \
     [list 1.5 [estimator_row {LP LN} rest]] \
     [list 1.5 [estimator_row {HP HN} rest]] \
     {1.5 {
-        {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B P2D VDD VDD VSS VSS}}
-        {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B P2D VDD VDD VSS VSS}}
+        {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B STEER VDD VDD VSS VSS}}
+        {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B STEER VDD VDD VSS VSS}}
+        {XWINDOW kit sg13g2_or2_1 {X STEER A P2 B P2D VDD VDD VSS VSS}}
         {XRSTB kit sg13g2_inv_1 {Y RSTB A RST VDD VDD VSS VSS}}
-        {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B P2D VDD VDD VSS VSS}}
-        {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B P2D VDD VDD VSS VSS}}
+        {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B STEER VDD VDD VSS VSS}}
+        {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B STEER VDD VDD VSS VSS}}
     }} \
     [list 1.5 [concat [integrator_side P top] [integrator_side N top] [integrator_side P sample] \
         [integrator_side N sample] [integrator_side P steer] [integrator_side N steer]]] \
@@ -476,6 +477,10 @@ set kit_pins {
     }
     sg13g2_buf_2 {
         X {0.975 1.235 2.0 2.3 -0.45} A {1.79 2.09 1.535 1.835 2.85}
+        VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.75}
+    }
+    sg13g2_or2_1 {
+        A {0.9 1.2 1.635 1.895 -0.45} B {0.84 1.08 2.3 2.6 -1.35} X {1.85 2.15 2.6 2.9 2.85}
         VDD {1.0 1.3 3.63 3.93 1.15} VSS {1.0 1.3 -0.15 0.15 3.75}
     }
     sg13g2_and2_1 {
