@@ -769,7 +769,7 @@ proc read_kit_cells {} {
     gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 }
 
-# capacitor array: m4 tracks carry each row's nets to m3 trunks at the section edge
+# capacitor array: m4 tracks carry each row's nets to m3 trunks beside the section or in its spine
 # bottom plates drop onto tracks under their row; top plates leave on TopMetal1 into the gap right of
 # their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
 # track runs under another capacitor's bottom plate
