@@ -8,16 +8,14 @@ cd $out
 # a matched pair shares a group letter; its units are placed ABBA with a dummy at each end
 set ota_rows {
     {2.0 {
-        {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
-        {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
         {MBP p 20 1 4 1 {IBP IBP VDD VDD}}
         {MVRF1 p 20 1 4 1 {VRF IBP VDD VDD}}
         {MB0T p 10 1 2 1 {BT0 IBP VDD VDD}}
         {MB1T p 10 1 2 1 {BT1 IBP VDD VDD}}
+        {M7A p 80 1 16 4 {SN IBP VDD VDD} a}
+        {M7B p 80 1 16 4 {SP IBP VDD VDD} a}
     }}
     {2.0 {
-        {M6A p 64 0.5 8 2 {VON VCP SN VDD} a}
-        {M6B p 64 0.5 8 2 {VOP VCP SP VDD} a}
         {MVCP2 p 16 0.5 2 1 {VCP VCP XCP VDD}}
         {MVCP3 p 4 1 1 1 {XCP VCP VDD VDD}}
         {MB0A p 2 0.5 1 1 {GA FN BT0 VDD}}
@@ -26,10 +24,10 @@ set ota_rows {
         {MB1B p 2 0.5 1 1 {BD1 VRF BT1 VDD}}
         {MPD1 p 1 0.13 1 1 {IBP PDB VDD VDD}}
         {MPD2 p 1 0.13 1 1 {VCP PDB VDD VDD}}
+        {M6A p 64 0.5 8 2 {VON VCP SN VDD} a}
+        {M6B p 64 0.5 8 2 {VOP VCP SP VDD} a}
     }}
     {1.2 {
-        {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
-        {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
         {MBN n 12 1 3 1 {IBN IBN VSS VSS}}
         {MVCP1 n 12 1 3 1 {VCP IBN VSS VSS}}
         {MB0C n 2 1 1 1 {BD0 BD0 VSS VSS}}
@@ -41,6 +39,8 @@ set ota_rows {
         {MPD7 n 1 0.13 1 1 {GB PD VSS VSS}}
         {MPD5 n 1 0.13 1 1 {CMSENSE PD VSS VSS}}
         {MPD6 n 1 0.13 1 1 {CMCTRL PD VSS VSS}}
+        {M5A n 48 0.5 8 4 {VON GA FN VSS} a}
+        {M5B n 48 0.5 8 4 {VOP GB FP VSS} a}
     }}
     {1.2 {
         {M3A n 100 1 25 5 {FN IBN VSS VSS} a}
@@ -49,10 +49,10 @@ set ota_rows {
         {M4B n 48 1 12 4 {FP CMCTRL VSS VSS} b}
     }}
     {2.0 {
-        {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
-        {M2 p 64 0.4 8 4 {FP VIN TAIL TAIL} a}
         {MTAIL p 200 1 40 1 {TAIL IBP VDD VDD}}
         {MTAIL2 p 80 1 16 1 {TAIL IBP VDD VDD}}
+        {M1 p 64 0.4 8 4 {FN VIP TAIL TAIL} a}
+        {M2 p 64 0.4 8 4 {FP VIN TAIL TAIL} a}
     }}
 }
 
@@ -152,6 +152,10 @@ proc estimator_switches {name out in sample reset part} {
             [list SEA${name}P p 4 0.13 1 1 [list $a P1DB $out VDD]] \
             [list SEU${name}N n 1.75 0.13 1 1 [list $u P1D $in VSS]] \
             [list SEU${name}P p 3.5 0.13 1 1 [list $u P1DB $in VDD]]] \
+        top [list \
+            [list SET${name}N n 1 0.13 1 1 [list $top P2E VREFP VSS]] \
+            [list SET${name}P p 2 0.13 1 1 [list $top P2EB VREFP VDD]] \
+            [list SPDEST$name n 1 0.13 1 1 [list $top PD VCM VSS]]] \
         rest [list \
             [list SEAR${name}N n 1 0.13 1 1 [list $a P2E VCM VSS]] \
             [list SEAR${name}P p 2 0.13 1 1 [list $a P2EB VCM VDD]] \
@@ -163,10 +167,7 @@ proc estimator_switches {name out in sample reset part} {
             [list SER${name}P p 4 0.13 1 1 [list $r P1DB $sample VDD]] \
             [list SERR${name}N n 1 0.13 1 1 [list $r P2E $reset VSS]] \
             [list SERR${name}P p 2 0.13 1 1 [list $r P2EB $reset VDD]] \
-            [list SPDBR$name n 1 0.13 1 1 [list $r PD VREFN VSS]] \
-            [list SET${name}N n 1 0.13 1 1 [list $top P2E VREFP VSS]] \
-            [list SET${name}P p 2 0.13 1 1 [list $top P2EB VREFP VDD]] \
-            [list SPDEST$name n 1 0.13 1 1 [list $top PD VCM VSS]]]]
+            [list SPDBR$name n 1 0.13 1 1 [list $r PD VREFN VSS]]]]
     return [dict get $parts $part]
 }
 
@@ -186,10 +187,10 @@ proc estimator_row {names part} {
     return $devices
 }
 
-# rows from the bottom: the estimators' reset, reference and power-down switches, the steering gates,
-# the integrator switches, then the switches on the amplifier outputs and the stage inputs next to the
-# array; each steering resistor sits between the two switches that it drives, to keep the slow gate
-# node short
+# rows from the bottom: the estimators' plate reset, reference and power-down switches, the steering
+# gates, the integrator switches, then the switches on the amplifier outputs, the stage inputs and the
+# estimator summing nodes next to the array; each steering resistor sits between the two switches
+# that it drives, to keep the slow gate node short
 set sc_rows [list \
     [list 1.5 [estimator_row {LP LN} rest]] \
     [list 1.5 [estimator_row {HP HN} rest]] \
@@ -203,40 +204,44 @@ set sc_rows [list \
     }} \
     [list 1.5 [concat [integrator_side P top] [integrator_side N top] [integrator_side P sample] \
         [integrator_side N sample] [integrator_side P steer] [integrator_side N steer]]] \
-    [list 1.5 [concat [integrator_side P reset] [integrator_side N reset] [estimator_row {HP LN HN LP} inputs]]]]
+    [list 1.5 [concat [integrator_side P reset] [integrator_side N reset] [estimator_row {HP LN HN LP} inputs] \
+        [estimator_row {HP HN LP LN} top]]]]
 
 set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P2B P1D P1DB P2D P2DB
     P2E P2EB RST ESTHP ESTHN ESTLP ESTLN EHI ELO PD}
 
-# comparator: output latch and buffer, the input pair and the latch below the reset devices;
-# the input pair is placed ABBA with dummies, as is each latch pair
+# comparator: output latch and buffer, with the latch's input gate in the middle, then the tail and
+# the core row, whose two halves mirror each other about the input pair; the input pair is placed
+# ABBA BAAB with dummies, so that it is common-centroid and a mirror image of itself with its sides
+# exchanged
 set comparator_rows {
     {1.5 {
         {x1 kit sg13g2_inv_1 {Y NP A OP VDD VDD VSS VSS}}
-        {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
+        {x6 kit sg13g2_buf_2 {X OUT A Q VDD VDD VSS VSS}}
         {x3 kit sg13g2_nor2b_1 {Y SET A NN B_N NP VDD VDD VSS VSS}}
         {x5 kit sg13g2_nor2_1 {Y QB A SET B Q VDD VDD VSS VSS}}
         {x4 kit sg13g2_nor2_1 {Y Q A CLR B QB VDD VDD VSS VSS}}
-        {x6 kit sg13g2_buf_2 {X OUT A Q VDD VDD VSS VSS}}
+        {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
     }}
     {1.5 {
         {MTAIL n 1 0.5 1 1 {TAIL CLK VSS VSS}}
-        {MINP n 16 0.5 4 2 {DP INP TAIL VSS} a}
-        {MINN n 16 0.5 4 2 {DN INN TAIL VSS} a}
-        {MLNP n 4 0.5 2 2 {OP ON DP VSS} b}
-        {MLNN n 4 0.5 2 2 {ON OP DN VSS} b}
     }}
     {1.5 {
         {MRDP p 0.5 0.13 1 1 {DP CLK VDD VDD}}
         {MROP p 0.5 0.13 1 1 {OP CLK VDD VDD}}
-        {MLPP p 2 0.26 2 2 {OP ON VDD VDD} a}
-        {MLPN p 2 0.26 2 2 {ON OP VDD VDD} a}
-        {MRON p 0.5 0.13 1 1 {ON CLK VDD VDD}}
-        {MRDN p 0.5 0.13 1 1 {DN CLK VDD VDD}}
+        {MLPP p 2 0.26 1 1 {OP ON VDD VDD}}
+        {MLNP n 4 0.5 1 1 {OP ON DP VSS}}
+        {MINP n 16 0.5 4 4 {DP INP TAIL VSS} a abbabaab}
+        {MINN n 16 0.5 4 4 {DN INN TAIL VSS} a}
+        {MLNN n 4 0.5 1 1 {ON OP DN VSS} mirror}
+        {MLPN p 2 0.26 1 1 {ON OP VDD VDD} mirror}
+        {MRON p 0.5 0.13 1 1 {ON CLK VDD VDD} mirror}
+        {MRDN p 0.5 0.13 1 1 {DN CLK VDD VDD} mirror}
     }}
 }
 
 set comparator_ports {VDD VSS INP INN CLK CLR OUT}
+set comparator_pairs {{INP INN} {DP DN} {OP ON} {NP NN}}
 
 # sc_network capacitor array
 # main section: 5.77 um units, rows of one side each, in the row order below, each row mirrored about
@@ -258,10 +263,13 @@ set main_nets {
 set main_trunks {BSP TSP BDBP BDAP TDP VGN OUTP VSS OUTN VGP TDN BDAN BDBN TSN BSN}
 
 # estimator section: 2.6 um units, four rows per network in the row order below, each row
-# mirrored about its middle unit (A the held output CA, U the input CU, R the reference CR)
+# mirrored about its middle unit (A the held output CA, U the input CU, R the reference CR, D a
+# dummy row); each comparator's two networks share one block, and VSS shields beside each
+# summing-node track and trunk give both inputs of a comparator the same surroundings, since a
+# difference in their coupling is an offset
 set estimator_unit 2.6
-set estimator_pitch 7.2
-set estimator_rows {HP HN LP LN LN LP HN HP HP HN LP LN LN LP HN HP}
+set estimator_pitch 9.0
+set estimator_rows {HP HN HN HP HP HN HN HP D LP LN LN LP LP LN LN LP}
 set estimator_patterns {{A U R U A} {A R U R A} {A U D U A} {A U R U A}}
 set estimator_nets {
     HP {A {ESTHP BAHP} U {ESTHP BUHP} R {ESTHP BRHP}}
@@ -275,13 +283,14 @@ set stub_pitch 0.9
 set unit_gap 0.5
 set track_pitch 1.0
 set trunk_pitch 1.0
-set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B}
+set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B CLK}
 
-# the amplifier's output and summing nodes, the steering gates and the estimator summing nodes
-# get the lowest tracks and twice the track and trunk pitch, because their wiring capacitance slows
-# the integrator's settling, and side coupling dominates it
+# the amplifier's output and summing nodes, the steering gates, the estimator summing nodes and
+# the comparator's latch nodes get the lowest tracks and twice the track and trunk pitch, because
+# their wiring capacitance slows the integrator's settling or unbalances a comparator, and side
+# coupling dominates it
 set wide_nets {VOP VON FN FP OUTP OUTN INP INN VGP VGN TSP TSN TDP TDN GAP GBP GAN GBN
-    ESTHP ESTHN ESTLP ESTLN}
+    ESTHP ESTHN ESTLP ESTLN DP DN OP ON NP NN}
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -343,7 +352,7 @@ proc device_cell {type width length fingers guard} {
 
 # place one device with its left edge at x in the current row and wire its terminals to stub columns
 # a device without its own guard ring sits in the shared ring of its group and has no bulk stub
-proc place_device {instance type width length fingers nets x {guard 1}} {
+proc place_device {instance type width length fingers nets x {guard 1} {mirror 0}} {
     global top rowy rowtop stub_pitch placed_top
     lassign [device_cell $type $width $length $fingers $guard] name bbox x0 yc pitch
     load $top
@@ -363,14 +372,22 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
         set cd [expr {$cb - 2 * $stub_pitch}]
         set cg [expr {$cb - 3 * $stub_pitch}]
     }
-    set left [expr {min($bx1, $cg - 0.3)}]
-    set ox [snap [expr {$x - $left}]]
+    set low [expr {min($bx1, $cg - 0.3)}]
+    if {$guard} {set high [expr {max($bx2, $cb + 0.3)}]} else {set high [expr {max($bx2, $cs + 0.45, $cd + 0.45)}]}
+
+    # a mirrored device has its terminals reflected about the middle of its cell, which is symmetric
+    set sense [expr {$mirror ? -1 : 1}]
+    set axis [expr {$mirror ? $bx1 + $bx2 : 0}]
+    if {$mirror} {lassign [list [expr {$axis - $high}] [expr {$axis - $low}]] low high}
+    set ox [snap [expr {$x - $low}]]
     set oy [snap [expr {$rowy - $by1}]]
     box values 0 0 0 0
     getcell $name child 0 0 parent ${ox}um ${oy}um
     identify $instance
     set placed_top [expr {$oy + $by2}]
     if {$placed_top > $rowtop} {set rowtop $placed_top}
+    set at [list apply {{ox axis sense u} {expr {$ox + $axis + $sense * $u}}} $ox $axis $sense]
+    set span [list apply {{at a b} {lsort -real [list [{*}$at $a] [{*}$at $b]]}} $at]
 
     lassign $nets drain gate source bulk
     set bottom [expr {$oy + $yc - $width / 2.0}]
@@ -378,8 +395,8 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
     set sources {}
     set drains {}
     for {set k 0} {$k <= $fingers} {incr k} {
-        set xs [expr {$ox + $x0 + $k * $pitch}]
-        set pad [list [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
+        set xs [expr {$x0 + $k * $pitch}]
+        set pad [{*}$span [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
         if {$k % 2} {lappend drains $pad} else {lappend sources $pad}
     }
     if {$narrow} {
@@ -390,23 +407,24 @@ proc place_device {instance type width length fingers nets x {guard 1}} {
         # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
         if {$width < 2} {set dy 0.58} else {set dy [expr {$width / 2.0 - 0.15}]}
     }
-    terminal $source [expr {$ox + $cs}] $sy [expr {$sy + 0.3}] $sources
-    terminal $drain [expr {$ox + $cd}] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
-    set gx [expr {$ox + $x0 + $pitch / 2.0}]
+    terminal $source [{*}$at $cs] $sy [expr {$sy + 0.3}] $sources
+    terminal $drain [{*}$at $cd] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
+    set gx [expr {$x0 + $pitch / 2.0}]
 
     # the lower gate contact alone is under the metal1 minimum area at 0.13 um
-    rect metal1 [expr {$gx - 0.3}] [expr {$bottom - 0.3}] [expr {$gx + 0.3}] [expr {$bottom - 0.14}]
+    rect metal1 {*}[lindex [{*}$span [expr {$gx - 0.3}] [expr {$gx + 0.3}]] 0] [expr {$bottom - 0.3}] \
+        {*}[lindex [{*}$span [expr {$gx - 0.3}] [expr {$gx + 0.3}]] 1] [expr {$bottom - 0.14}]
     set gy [expr {$bottom + $width + 0.115}]
-    terminal $gate [expr {$ox + $cg}] $gy [expr {$gy + 0.21}] [list [list [expr {$gx - 0.15}] [expr {$gx + 0.15}]]]
+    terminal $gate [{*}$at $cg] $gy [expr {$gy + 0.21}] [list [{*}$span [expr {$gx - 0.15}] [expr {$gx + 0.15}]]]
 
-    if {!$guard} {return [expr {$ox + max($bx2, $cs + 0.45)}]}
+    if {!$guard} {return [expr {$ox + $high}]}
 
-    # bulk tap on the right edge of the guard ring
-    set tx [expr {$ox + $last + 0.36}]
+    # bulk tap on the right edge of the guard ring, the left one where mirrored
+    set tx [expr {$last + 0.36}]
     set ty [expr {$bottom + $width}]
     if {$narrow} {set ty [expr {$bottom - 0.3}]}
-    terminal $bulk [expr {$ox + $cb}] [expr {$ty - 0.5}] $ty [list [list $tx [expr {$tx + 0.3}]]]
-    return [expr {$ox + max($bx2, $cb + 0.3)}]
+    terminal $bulk [{*}$at $cb] [expr {$ty - 0.5}] $ty [list [{*}$span $tx [expr {$tx + 0.3}]]]
+    return [expr {$ox + $high}]
 }
 
 # tap ring around a matched group, in an n-well for p devices, with its bulk stub on the right edge
@@ -527,12 +545,13 @@ proc place_resistor {instance device width length ends x} {
     return [expr {$ox + 1.0}]
 }
 
-# matched groups: units of the two devices placed ABBA ABBA with dummies at the ends, in one tap ring;
-# the dummies are tied to the bulk, so that LVS drops them
+# matched groups: units of the two devices placed ABBA ABBA, or in the order that the first device
+# gives, with dummies at the ends, in one tap ring; the dummies are tied to the bulk, so that LVS
+# drops them
 proc place_group {pair type gap x} {
     global rowy placed_top
     lassign $pair first second
-    lassign $first name_a - width length fingers units nets_a
+    lassign $first name_a - width length fingers units nets_a - order
     lassign $second name_b - - - - - nets_b
     set unit_width [expr {double($width) / $fingers}]
     set unit_fingers [expr {$fingers / $units}]
@@ -543,32 +562,46 @@ proc place_group {pair type gap x} {
     set rowy [expr {$base + $inset}]
     set start $x
     set x [place_device D${name_a}L $type $unit_width $length 1 $dummy [expr {$x + $inset}] 0]
-    set order {}
-    for {set k 0} {$k < $units} {incr k} {
-        if {$k % 2} {lappend order b a} else {lappend order a b}
+    if {$order eq ""} {
+        for {set k 0} {$k < $units} {incr k} {
+            if {$k % 2} {lappend order b a} else {lappend order a b}
+        }
+    } else {
+        set order [split $order ""]
     }
+    # in a given order the second half is mirrored, so that the group is a mirror image of itself
+    # with its two devices exchanged
+    set mirrored [expr {[lindex $first 8] ne ""}]
     set count(a) 0
     set count(b) 0
+    set k 0
     foreach side $order {
         if {$side eq "a"} {set name $name_a; set nets $nets_a} else {set name $name_b; set nets $nets_b}
-        set x [place_device ${name}_$count($side) $type $unit_width $length $unit_fingers $nets [expr {$x + $gap}] 0]
+        set mirror [expr {$mirrored && 2 * $k >= [llength $order]}]
+        set x [place_device ${name}_$count($side) $type $unit_width $length $unit_fingers $nets [expr {$x + $gap}] 0 $mirror]
         incr count($side)
+        incr k
     }
-    set x [place_device D${name_a}R $type $unit_width $length 1 $dummy [expr {$x + $gap}] 0]
+    set x [place_device D${name_a}R $type $unit_width $length 1 $dummy [expr {$x + $gap}] 0 $mirrored]
     set rowy $base
     set right [expr {$x + $inset}]
     tap_ring $type $bulk $start $base $right [expr {$placed_top + $inset}]
     return $right
 }
 
-proc place_row {gap devices} {
+# a matched group is placed where its second device is listed; a single device whose group is the
+# word mirror is placed mirrored
+proc place_row {gap devices {x 0}} {
     global unit_gap
-    set x 0
     set groups {}
     foreach device $devices {
         set group [lindex $device 7]
-        if {$group ne ""} {
+        if {$group ne "" && $group ne "mirror"} {
             dict lappend groups $group $device
+            set pair [dict get $groups $group]
+            if {[llength $pair] == 2} {
+                set x [expr {[place_group $pair [lindex $pair 0 1] $unit_gap $x] + $gap}]
+            }
             continue
         }
         lassign $device name type
@@ -587,27 +620,53 @@ proc place_row {gap devices} {
             }
             default {
                 lassign $device name type width length fingers units nets
-                set x [place_device $name $type [expr {double($width) / $fingers}] $length $fingers $nets $x]
+                set x [place_device $name $type [expr {double($width) / $fingers}] $length $fingers $nets $x \
+                    1 [expr {$group eq "mirror"}]]
             }
         }
         set x [expr {$x + $gap}]
     }
     dict for {group pair} $groups {
         if {[llength $pair] != 2} {error "group $group of a row holds [llength $pair] devices, not two"}
-        set x [expr {[place_group $pair [lindex $pair 0 1] $unit_gap $x] + $gap}]
     }
     return $x
 }
 
 # channel above each row: one m4 track per net, m3 stubs up to it
 # signal tracks alternate with quiet ones, so that the two halves of a differential net never run side by side
-# wide nets take the lowest tracks, which keeps their stubs short
+# wide nets take the lowest tracks, which keeps their stubs short, each followed by a quiet one
 proc track_order {nets} {
-    global quiet_nets wide_nets
+    global quiet_nets wide_nets balanced clock_pairs
+    set nets [lsort -unique $nets]
+
+    # balanced pairs stand mirrored about a VSS track, the first pair innermost, under a VDD track
+    set lows {}
+    set highs {}
+    foreach pair $balanced {
+        lassign $pair a b
+        if {$a in $nets && $b in $nets} {
+            set lows [linsert $lows 0 $a]
+            lappend highs $b
+        }
+    }
+    if {[llength $lows]} {
+        set order [concat $lows [lmap net {VSS} {if {$net ni $nets} continue; set net}] $highs \
+            [lmap net {VDD} {if {$net ni $nets} continue; set net}]]
+        return [concat $order [lmap net $nets {if {$net in $order} continue; set net}]]
+    }
+
+    # complementary clocks take the lowest tracks side by side, so that every stub above crosses both
+    # and a plate sampled by a transmission gate gets no net charge from their edges
+    set clocks {}
+    foreach pair $clock_pairs {
+        lassign $pair a b
+        if {$a in $nets && $b in $nets} {lappend clocks $a $b}
+    }
     set wide {}
     set signals {}
     set quiet {}
-    foreach net [lsort -unique $nets] {
+    foreach net $nets {
+        if {$net in $clocks} continue
         if {$net in $wide_nets} {
             lappend wide $net
         } elseif {$net in $quiet_nets} {
@@ -624,19 +683,25 @@ proc track_order {nets} {
         lappend signals $a
         if {$b ne ""} {lappend signals $b}
     }
-    set order {}
-    foreach net $signals {
+    set order $clocks
+    if {[llength $clocks] && [llength $quiet]} {
+        lappend order [lindex $quiet 0]
+        set quiet [lrange $quiet 1 end]
+    }
+    foreach net [concat $wide $signals] {
         lappend order $net
         if {[llength $quiet]} {
             lappend order [lindex $quiet 0]
             set quiet [lrange $quiet 1 end]
         }
     }
-    return [concat $wide $order $quiet]
+    return [concat $order $quiet]
 }
 
+# a stub of a balanced pair runs up to the higher of the pair's two tracks, so that both nets carry
+# the same stub length
 proc route_channel {index} {
-    global stubs tracks track_pitch rowtop wide_nets
+    global stubs tracks track_pitch rowtop wide_nets balanced
     set y [expr {$rowtop + 1.5}]
     set tracks($index) [dict create]
     set previous 0
@@ -650,9 +715,16 @@ proc route_channel {index} {
     foreach stub $stubs($index) {
         lassign $stub net column ybot layer
         set ty [dict get $tracks($index) $net]
+        set top $ty
+        foreach pair $balanced {
+            if {$net ni $pair} continue
+            foreach other $pair {
+                if {[dict exists $tracks($index) $other]} {set top [expr {max($top, [dict get $tracks($index) $other])}]}
+            }
+        }
         switch $layer {
             metal3 {
-                rect metal3 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$ty + 0.3}]
+                rect metal3 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$top + 0.3}]
                 rect via3 [expr {$column - 0.15}] $ty [expr {$column + 0.15}] [expr {$ty + 0.3}]
             }
             metal5 {
@@ -674,7 +746,7 @@ proc route_channel {index} {
 # a net with anchors (x and top of a metal3 trunk above) gets its trunks there, run up to a via stack
 # on the anchor's lowest track
 proc route_trunks {ports {anchors {}}} {
-    global stubs tracks channels trunk_pitch wide_nets
+    global stubs tracks channels trunk_pitch wide_nets balanced mirror_axis axis_nets
     set channel_count [dict create]
     set columns [dict create]
     set blocked {}
@@ -708,14 +780,34 @@ proc route_trunks {ports {anchors {}}} {
             dict lappend trunk_x $net $x
         }
     }
-    foreach net [lsort [dict keys $channel_count]] {
+    # in a mirrored cell the axis nets take their trunks on the axis first, and the second net of a
+    # balanced pair takes the mirror image of the first one's place
+    set order [lsort [dict keys $channel_count]]
+    if {$mirror_axis ne ""} {
+        set order [concat [lmap net $order {if {$net ni $axis_nets} continue; set net}] \
+            [lmap net $order {if {$net in $axis_nets} continue; set net}]]
+    }
+    foreach net $order {
         if {[dict exists $trunk_x $net]} continue
         if {[dict get $channel_count $net] < 2 && $net ni $ports} continue
         lassign $span($net) low high
         set sorted [lsort -real [dict get $columns $net]]
         set middle [lindex $sorted [expr {[llength $sorted] / 2}]]
+        set sense 1
+        if {$mirror_axis ne ""} {
+            if {$net in $axis_nets} {set middle $mirror_axis}
+            foreach pair $balanced {
+                if {$net ni $pair} continue
+                foreach partner $pair {
+                    if {$partner ne $net && [dict exists $trunk_x $partner]} {
+                        set middle [expr {2 * $mirror_axis - [lindex [dict get $trunk_x $partner] 0]}]
+                        set sense -1
+                    }
+                }
+            }
+        }
         for {set k 0} {1} {incr k} {
-            set x [snap [expr {$middle + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]]
+            set x [snap [expr {$middle + $sense * ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]]
             set free 1
             foreach interval $blocked {
                 lassign $interval a b
@@ -774,7 +866,7 @@ proc read_kit_cells {} {
 # their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
 # track runs under another capacitor's bottom plate
 # the gap right of a unit keeps TopMetal1 spacing (1.64 um) between a strap and the next unit's plate
-proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
+proc array_section {size pitch_y grid xstart trunk_side shields {order {}}} {
     global array_trunks
     set cell [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
     load $cell
@@ -809,20 +901,31 @@ proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
             set ty [expr {$ty + $spread}]
         }
 
-        # top-plate tracks spread over the gap above the row, the highest low enough that its strap
-        # keeps TopMetal1 spacing to the row above
+        # top-plate tracks in the gap above the row: between VSS shields 1.2 um apart where the section
+        # has shields, else spread over the gap, the highest low enough that its strap keeps TopMetal1
+        # spacing to the row above
         set gap [expr {$pitch_y - $plate}]
-        set low [expr {$y + $plate + 0.6}]
-        set high [expr {$y + $plate + min(4.05, $gap - 1.7)}]
-        set k 0
-        foreach net $tops {
-            if {[llength $tops] == 1} {
-                set center [expr {$y + $plate + $gap / 2.0}]
-            } else {
-                set center [expr {$low + ($high - $low) * $k / ([llength $tops] - 1)}]
+        if {$shields} {
+            set ty [expr {$y + $plate + 0.3}]
+            lappend tracks VSS $ty
+            foreach net $tops {
+                set ty [expr {$ty + 1.2}]
+                lappend tracks $net $ty
             }
-            lappend tracks $net [expr {$center - 0.15}]
-            incr k
+            lappend tracks VSS [expr {$ty + 1.2}]
+        } else {
+            set low [expr {$y + $plate + 0.6}]
+            set high [expr {$y + $plate + min(4.05, $gap - 1.7)}]
+            set k 0
+            foreach net $tops {
+                if {[llength $tops] == 1} {
+                    set center [expr {$y + $plate + $gap / 2.0}]
+                } else {
+                    set center [expr {$low + ($high - $low) * $k / ([llength $tops] - 1)}]
+                }
+                lappend tracks $net [expr {$center - 0.15}]
+                incr k
+            }
         }
         foreach net [concat $unders $tops] {
             if {$net ni $section_nets && $net ne "VSS"} {lappend section_nets $net}
@@ -831,12 +934,17 @@ proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
         lappend track_rows $tracks
     }
 
-    # trunks beside the section or in a spine between its middle columns, one per net, 2 um apart
+    # trunks beside the section or in a spine between its middle columns, one per net, 2 um apart;
+    # with shields, each top-plate trunk stands between VSS trunks
     if {![llength $order]} {
         foreach net $section_nets {
             if {$net ni $section_tops} {lappend order $net}
         }
-        lappend order VSS {*}$section_tops
+        lappend order VSS
+        foreach net $section_tops {
+            lappend order $net
+            if {$shields} {lappend order VSS}
+        }
     }
     set span [expr {2.0 * [llength $order] + 0.6}]
     set spine_after $columns
@@ -877,7 +985,6 @@ proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
     }
 
     # a signal track runs from its trunk to its furthest via, a VSS track along the whole row
-    set recorded {}
     foreach net $order {
         set low {}
         set high {}
@@ -897,10 +1004,7 @@ proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
         rect metal3 [expr {$trunk - 0.15}] $low [expr {$trunk + 0.15}] [expr {$high + 0.6}]
         box values [snap [expr {$trunk - 0.15}]]um [snap $low]um [snap [expr {$trunk + 0.15}]]um [snap [expr {$low + 0.3}]]um
         label $net c metal3
-        if {$net ni $recorded} {
-            lappend recorded $net
-            dict lappend array_trunks $net [list $trunk $low]
-        }
+        dict lappend array_trunks $net [list $trunk $low]
         set trunk [expr {$trunk + 2.0}]
     }
     return [expr {$xstart + $width}]
@@ -915,6 +1019,10 @@ proc array_grid {rows patterns last nets ring} {
     for {set k 0} {$k < $ring} {incr k} {lappend grid [lrepeat $width $dummy]}
     set seen [dict create]
     foreach side $rows {
+        if {$side eq "D"} {
+            lappend grid [lrepeat $width $dummy]
+            continue
+        }
         dict incr seen $side
         set index [dict get $seen $side]
         set pattern [lindex $patterns [expr {$index - 1}]]
@@ -945,24 +1053,27 @@ proc draw_cap_array {} {
     units microns
     set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
-    set right [array_section $main_unit $main_pitch $main 0 spine $main_trunks]
-    array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
+    set right [array_section $main_unit $main_pitch $main 0 spine 0 $main_trunks]
+    array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right 1
 }
 
 # rows from the bottom, each with its channel above; returns the top of the last channel
-proc draw_rows {cell rows} {
-    global top row rowy rowtop stubs tracks channels
+proc draw_rows {cell rows {starts {}}} {
+    global top row rowy rowtop stubs tracks channels row_ends
     set top $cell
     load $top
     units microns
     set rowy 0
     set channels {}
+    set row_ends {}
     set row 0
     foreach spec $rows {
         lassign $spec gap devices
         set stubs($row) {}
         set rowtop $rowy
-        place_row $gap $devices
+        set start [lindex $starts $row]
+        if {$start eq ""} {set start 0}
+        lappend row_ends [place_row $gap $devices $start]
         lappend channels $row
         set rowy [route_channel $row]
         incr row
@@ -1009,14 +1120,29 @@ proc draw_sc_network {} {
     gds write sc_network.gds
 }
 
+# the comparator is drawn twice: first to measure its rows, then with every row centred on the
+# widest, so that the two halves of each row mirror each other about one axis
 proc draw_comparator {} {
-    global comparator_rows comparator_ports
+    global comparator_rows comparator_ports comparator_pairs balanced row_ends mirror_axis
+    set balanced $comparator_pairs
     draw_rows comparator $comparator_rows
+    set widest [tcl::mathfunc::max {*}$row_ends]
+    set starts [lmap end $row_ends {snap [expr {($widest - $end) / 2.0}]}]
+    load scratch
+    cellname delete comparator
+    draw_rows comparator $comparator_rows $starts
+    set mirror_axis [expr {($widest - [lindex $comparator_rows 0 0]) / 2.0}]
     route_trunks $comparator_ports
+    set mirror_axis ""
+    set balanced {}
     select top cell
     gds write comparator.gds
 }
 
+set balanced {}
+set clock_pairs {{P1D P1DB} {P2E P2EB}}
+set mirror_axis ""
+set axis_nets {TAIL}
 read_kit_cells
 draw_ota
 draw_cap_array
