@@ -104,7 +104,7 @@ set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
 
-# sc_network switches under the capacitor array, with the steering gates and their resistors;
+# sc_network switches under the capacitor array, with the steering gates;
 # fingers of at most 4 um keep the rows low
 proc integrator_side {side part} {
     if {$side eq "P"} {
@@ -128,10 +128,8 @@ proc integrator_side {side part} {
             [list SSV$s n 8 0.13 2 1 [list BS$s P2D VCMI VSS]]] \
         steer [list \
             [list SDAP$s p 30 0.13 8 1 [list BDA$s $ga VREFP VDD]] \
-            [list XRG$ga rhigh 0.5 1 [list ${ga}R $ga]] \
             [list SDAN$s n 8 0.13 2 1 [list BDA$s $ga VREFN VSS]] \
             [list SDBP$s p 30 0.13 8 1 [list BDB$s $gb VREFP VDD]] \
-            [list XRG$gb rhigh 0.5 1 [list ${gb}R $gb]] \
             [list SDBN$s n 8 0.13 2 1 [list BDB$s $gb VREFN VSS]]] \
         reset [list \
             [list SRO${s}N n 2 0.13 1 1 [list $out RST VCM VSS]] \
@@ -189,18 +187,17 @@ proc estimator_row {names part} {
 
 # rows from the bottom: the estimators' plate reset, reference and power-down switches, the steering
 # gates, the integrator switches, then the switches on the amplifier outputs, the stage inputs and the
-# estimator summing nodes next to the array; each steering resistor sits between the two switches
-# that it drives, to keep the slow gate node short
+# estimator summing nodes next to the array
 set sc_rows [list \
     [list 1.5 [estimator_row {LP LN} rest]] \
     [list 1.5 [estimator_row {HP HN} rest]] \
     {1.5 {
-        {XGGAP kit sg13g2_nand2_1 {Y GAPR A EHI B STEER VDD VDD VSS VSS}}
-        {XGGBP kit sg13g2_and2_1 {X GBPR A ELO B STEER VDD VDD VSS VSS}}
+        {XGGAP kit sg13g2_nand2_1 {Y GAP A EHI B STEER VDD VDD VSS VSS}}
+        {XGGBP kit sg13g2_and2_1 {X GBP A ELO B STEER VDD VDD VSS VSS}}
         {XWINDOW kit sg13g2_or2_1 {X STEER A P2 B P2D VDD VDD VSS VSS}}
         {XRSTB kit sg13g2_inv_1 {Y RSTB A RST VDD VDD VSS VSS}}
-        {XGGAN kit sg13g2_nand2_1 {Y GANR A ELO B STEER VDD VDD VSS VSS}}
-        {XGGBN kit sg13g2_and2_1 {X GBNR A EHI B STEER VDD VDD VSS VSS}}
+        {XGGAN kit sg13g2_nand2_1 {Y GAN A ELO B STEER VDD VDD VSS VSS}}
+        {XGGBN kit sg13g2_and2_1 {X GBN A EHI B STEER VDD VDD VSS VSS}}
     }} \
     [list 1.5 [concat [integrator_side P top] [integrator_side N top] [integrator_side P sample] \
         [integrator_side N sample] [integrator_side P steer] [integrator_side N steer]]] \
@@ -523,7 +520,7 @@ proc place_kit_cell {instance cell pins x} {
 }
 
 # resistors from the kit's klayout pcells, turned to lie along the row: magic's own generators leave
-# EXTBlock (and nSD of an rhigh) out of the gds
+# EXTBlock out of the gds
 proc place_resistor {instance device width length ends x} {
     global env root
     set name [string map {. p} ${device}_w${width}_l${length}]
@@ -614,7 +611,7 @@ proc place_row {gap devices {x 0}} {
                 lassign $device name - cell pins
                 set x [place_kit_cell $name $cell $pins $x]
             }
-            rppd - rhigh {
+            rppd {
                 lassign $device name - width length ends
                 set x [place_resistor $name $type $width $length $ends [expr {$x + 1.0}]]
             }
