@@ -104,7 +104,7 @@ set ota_rows [concat [lreverse [cmfb_rows]] $ota_rows]
 
 set ota_ports {VDD VSS VIP VIN VOP VON VCM CMSENSE CMCTRL IBP IBN P1 P1B P2 P2B PD}
 
-# sc_network switches under the capacitor array, with the steering gates;
+# sc_network switches under the capacitor array
 # fingers of at most 4 um keep the rows low
 proc integrator_side {side part} {
     if {$side eq "P"} {
