@@ -61,10 +61,6 @@ C {devices/lab_pin.sym} 1580 -30 0 0 {name=l23 lab=NY2}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l24 lab=NB}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l27 lab=IBP1}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=VSS}
-T {route to ota 1} 1860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M7 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.12p ad=2.12p ps=13.06u pd=13.06u}
@@ -127,18 +123,6 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l59 lab=IBN2}
 C {devices/lab_pin.sym} -20 440 0 1 {name=l60 lab=PA}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l61 lab=PY2}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 260 440 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 260 410 0 0 {name=l63 lab=IBN1}
-C {devices/lab_pin.sym} 260 470 0 0 {name=l64 lab=VSS}
-T {route to ota 1} 300 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 440 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 520 410 0 0 {name=l65 lab=IBP2}
-C {devices/lab_pin.sym} 520 470 0 0 {name=l66 lab=VSS}
-T {route to ota 2} 560 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 440 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 780 410 0 0 {name=l67 lab=IBN2}
-C {devices/lab_pin.sym} 780 470 0 0 {name=l68 lab=VSS}
-T {route to ota 2} 820 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M15 l=2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.18p ad=3.18p ps=19.06u pd=19.06u}
@@ -179,10 +163,6 @@ C {sg13g2_pr/cap_cmim.sym} 1300 660 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l87 lab=VCMI}
 C {devices/lab_pin.sym} 1300 690 0 0 {name=l88 lab=VSS}
 T {2.4 pF, absorbs the phi1 top-plate charge} 1340 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 660 0 0 {name=C6 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1560 630 0 0 {name=l89 lab=VCMI}
-C {devices/lab_pin.sym} 1560 690 0 0 {name=l90 lab=VSS}
-T {route to both stages} 1600 600 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 880 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {devices/lab_pin.sym} -40 880 0 1 {name=l91 lab=PD}
 C {devices/lab_pin.sym} 40 880 0 0 {name=l92 lab=PDB}
