@@ -49,7 +49,7 @@ build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst %,build/layout/%.gds,ota sc_network comparator)
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota sc_network comparator bias)
 
 layout: $(LAYOUTS)
 

@@ -240,6 +240,56 @@ set comparator_rows {
 set comparator_ports {VDD VSS INP INN CLK CLR OUT}
 set comparator_pairs {{INP INN} {DP DN} {OP ON} {NP NN}}
 
+# bias generator: the cascoded mirrors in pairs of equal devices, the reference paired with the first
+# output, then the power-down switches, the resistors and the VCMI capacitor above
+set bias_rows {
+    {1.2 {
+        {M2 n 8 2 2 2 {NX NB VSS VSS} a}
+        {M4 n 8 2 2 2 {NY1 NB VSS VSS} a}
+        {M6 n 8 2 2 2 {NY2 NB VSS VSS} b}
+        {M8 n 8 2 2 2 {NZ NB VSS VSS} b}
+        {M19 n 8 2 2 1 {VCMI NB VSS VSS}}
+        {M17 n 2 1 1 1 {VX VX VR VSS}}
+        {M18 n 4 1 1 1 {VDD VX VCMI VSS}}
+    }}
+    {1.2 {
+        {M1 n 8 1 2 2 {NB IREF NX VSS} a}
+        {M3 n 8 1 2 2 {IBP1 IREF NY1 VSS} a}
+        {M5 n 8 1 2 2 {IBP2 IREF NY2 VSS} b}
+        {M7 n 8 1 2 2 {PA IREF NZ VSS} b}
+        {M20 n 1 0.13 1 1 {NB PD VSS VSS}}
+        {M22 n 1 0.13 1 1 {VX PD VSS VSS}}
+        {M23 n 1 0.13 1 1 {VCMI PD VSS VSS}}
+        {M25 n 1 0.5 1 1 {SU NB VSS VSS}}
+        {M26 n 1 0.5 1 1 {VDD SU IREF VSS}}
+        {M27 n 0.5 0.13 1 1 {SU PD VSS VSS}}
+    }}
+    {2.0 {
+        {M9 p 24 2 4 2 {PX PB VDD VDD} a}
+        {M11 p 24 2 4 2 {PY1 PB VDD VDD} a}
+        {M13 p 24 2 4 1 {PY2 PB VDD VDD}}
+        {M15 p 12 2 2 1 {VX PB VDD VDD}}
+        {M21 p 1 0.13 1 1 {PB PDB VDD VDD}}
+        {M24 p 0.15 10 1 1 {SU PD VDD VDD}}
+        {x1 kit sg13g2_inv_1 {A PD Y PDB VDD VDD VSS VSS}}
+    }}
+    {2.0 {
+        {M10 p 48 0.5 8 4 {PB PA PX VDD} a}
+        {M12 p 48 0.5 8 4 {IBN1 PA PY1 VDD} a}
+        {M14 p 48 0.5 8 1 {IBN2 PA PY2 VDD}}
+    }}
+    {2.0 {
+        {XR1 rppd 0.5 48 {IREF NB}}
+        {XR2 rppd 0.5 30 {PB PA}}
+        {XC1 cap 40 VCMI VSS}
+    }}
+    {2.0 {
+        {XR3 rppd 0.5 132 {VR VSS}}
+    }}
+}
+
+set bias_ports {VDD VSS IREF PD IBP1 IBN1 IBP2 IBN2 VCMI}
+
 # sc_network capacitor array
 # main section: 5.77 um units, rows of one side each, in the row order below, each row mirrored about
 # the spine (F feedback, A and B the two halves of Cd, S sampling, D dummy); the feedback units form a
@@ -326,13 +376,17 @@ proc generate {name device args} {
 }
 
 # generated device cells are cached by their parameters
+# the gate contacts of a finger under 0.3 um reach too close to its diffusion contacts, so they are
+# shortened and left unstrapped
 proc device_cell {type width length fingers guard} {
     global cells
     set key "$type $width $length $fingers $guard"
     if {![info exists cells($key)]} {
+        set gates {conn_gates 1 polycov 100}
+        if {$width < 0.3} {set gates {conn_gates 0 polycov 80}}
         set name [generate [string map {. p} ${type}mos_w${width}_l${length}_f${fingers}_g$guard] \
             sg13_lv_${type}mos w $width l $length nf $fingers \
-            guard $guard topc 1 botc 1 full_metal 1 conn_gates 1 doports 1 \
+            guard $guard topc 1 botc 1 full_metal 1 {*}$gates doports 1 \
             viasrc 0 viadrn 0 viagate 0]
         load $name
         select top cell
@@ -396,7 +450,14 @@ proc place_device {instance type width length fingers nets x {guard 1} {mirror 0
         set pad [{*}$span [expr {$xs - 0.13}] [expr {$xs + 0.13}]]
         if {$k % 2} {lappend drains $pad} else {lappend sources $pad}
     }
-    if {$narrow} {
+    set pad_height 0.3
+    if {$width < 0.3} {
+        # the pads grow to the metal1 minimum area, and the source pad drops below the channel to keep
+        # metal2 spacing to the gate strap above it
+        set pad_height 0.36
+        set sy [expr {$bottom - 0.33}]
+        set dy [expr {$width / 2.0 - 0.15}]
+    } elseif {$narrow} {
         set sy [expr {$bottom + $width / 2.0 - 0.15}]
         set dy [expr {$width / 2.0 - 0.15}]
     } else {
@@ -404,8 +465,8 @@ proc place_device {instance type width length fingers nets x {guard 1} {mirror 0
         # the drain strap sits mid-finger, away from the source strap, where the finger is wide enough
         if {$width < 2} {set dy 0.58} else {set dy [expr {$width / 2.0 - 0.15}]}
     }
-    terminal $source [{*}$at $cs] $sy [expr {$sy + 0.3}] $sources
-    terminal $drain [{*}$at $cd] [expr {$bottom + $dy}] [expr {$bottom + $dy + 0.3}] $drains
+    terminal $source [{*}$at $cs] $sy [expr {$sy + $pad_height}] $sources
+    terminal $drain [{*}$at $cd] [expr {$bottom + $dy}] [expr {$bottom + $dy + $pad_height}] $drains
     set gx [expr {$x0 + $pitch / 2.0}]
 
     # the lower gate contact alone is under the metal1 minimum area at 0.13 um
@@ -1136,6 +1197,14 @@ proc draw_comparator {} {
     gds write comparator.gds
 }
 
+proc draw_bias {} {
+    global bias_rows bias_ports
+    draw_rows bias $bias_rows
+    route_trunks $bias_ports
+    select top cell
+    gds write bias.gds
+}
+
 set balanced {}
 set clock_pairs {{P1D P1DB} {P2E P2EB}}
 set mirror_axis ""
@@ -1145,4 +1214,5 @@ draw_ota
 draw_cap_array
 draw_sc_network
 draw_comparator
+draw_bias
 quit -noprompt
