@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings clean
+.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings layout clean
 
-all: cells rtl
+all: cells rtl layout
 
 cells: $(NETLISTS)
 
@@ -47,6 +47,19 @@ rtl: build/rtl/digital_path.vvp
 build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst %,build/layout/%.gds,ota sc_network comparator bias)
+
+layout: $(LAYOUTS)
+
+# magic exits 0 after a script error, so its log and every output are checked
+$(LAYOUTS) &: layout/stage.tcl layout/pcell.py
+	@mkdir -p build/layout
+	@rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
+	@! grep -a 'Error parsing' build/layout/magic.log && ls $(LAYOUTS) >/dev/null || \
+	  { tail -20 build/layout/magic.log; rm -f $(LAYOUTS); exit 1; }
 
 clean:
 	rm -rf build
