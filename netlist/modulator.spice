@@ -35,7 +35,15 @@ xwire_p2db p2db VSS cparasitic C=40f
 xwire_clkc clkc VSS cparasitic C=40f
 xwire_p2e p2e VSS cparasitic C=40f
 xwire_p2eb p2eb VSS cparasitic C=40f
-xwire_vcmi vcmi VSS cparasitic C=30f
+
+* routes from the bias generator out to both stages, estimated
+xwire_ibp1 ibp1 VSS cparasitic C=20f
+xwire_ibn1 ibn1 VSS cparasitic C=20f
+xwire_ibp2 ibp2 VSS cparasitic C=20f
+xwire_ibn2 ibn2 VSS cparasitic C=20f
+xwire_vcmi vcmi VSS cparasitic C=80f
+
+* stage 1 outputs to stage 2
 xwire_a1p a1p VSS cparasitic C=30f
 xwire_a1n a1n VSS cparasitic C=30f
 
