@@ -401,6 +401,115 @@ The start-up bench met its row at the six crossings of process and passives, wit
 1% at the end of the ramp. The transmission gate's 51 kOhm at slow and cold devices is the worst
 switch resistance anywhere, and the settling rows include it.
 
+Drawn core
+----------
+
+layout/stage.tcl draws the three cells of the hybrid integrator in Magic with the kit's device
+generators and standard cells, and the rppd resistors through the kit's KLayout PCell
+(layout/pcell.py), which Magic then reads as a cell. Matched devices are split into units placed
+ABBA with a dummy at each end. The capacitor array of sc_network holds Cs, Cd, Cf and the estimator
+units of both sides in one common-centroid array inside a ring of dummies, with the switches beside
+their plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - DRC
+     - LVS
+     - Extracted wiring (fF)
+   * - ota
+     - 135.5 x 187.6
+     - no violation
+     - 70 devices, 16 ports
+     - 1132
+   * - sc_network
+     - 223.8 x 351.8
+     - no violation
+     - 272 devices, 30 ports
+     - 2883
+   * - comparator
+     - 73.4 x 56.9
+     - no violation
+     - 33 devices, 7 ports
+     - 171
+   * - bias
+     - 134.8 x 138.7
+     - no violation
+     - matched
+     - 416
+
+These are the figures of ``signoff run signoff/stage.toml`` on the layout branch before its merge,
+with the same script and cells. Its one row, the OTA's settling with both arrays extracted, read
+27.0 ns at tt, 30.1 ns at ss_cold, 35.4 ns at ss_hot and 28.9 ns at ff_hot (limit 40) with the bias
+generator on its schematic, and 35.4 ns at ss_hot with the bias generator extracted too. The planted layout fault leaves the top-plate strap off one Cf unit, and LVS
+reports the floating plate.
+
+The schematics of the drawn cells hold no estimated wire loads, because LVS refuses them. The
+loads they held (amplifier outputs, the array's outputs and phase lines, the bias routes) now sit
+on the same nets in netlist/stage.spice and netlist/modulator.spice, so the whole-circuit runs on
+the schematics keep them. The block benches that instantiate the cells directly run without them.
+
+Magic in batch mode exits 0 after a script error, so the Makefile reads its log and checks that
+every GDS was written. The kit's generator drew DRC errors for a PMOS finger of 0.15 um (M24 of the
+bias generator), so fingers under 0.3 um get shorter gate contacts and taller source and drain
+pads.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells were simulated extracted (capacitance only) through signoff/modulator.toml with layout
+keys, one bench at a time on the layout branch, against the same benches with ``--schematic``. The
+slow-corner decision times on the schematic are those of main's cells with their estimated wire
+loads. At ff_hot the extracted capacitor bench read a gain error of -1.24% and an offset of
+-0.44 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - OTA 0.1% settling at tt (ns)
+     - 18.8
+     - 27.0
+   * - OTA phase margin at tt (deg)
+     - 73.7
+     - 80.2
+   * - estimator decision at 1 mV, tt (ns)
+     - 1.55
+     - 2.26
+   * - estimator decision at 1 mV, ss_cold and ss_hot (ns)
+     - 2.12, 2.31
+     - 3.12, 3.47
+   * - nominal estimator offset at tt (mV)
+     - -2.1 and 2.1
+     - -10.6 and 6.4
+   * - capacitor bench gain error at tt (%)
+     - 0.023
+     - -1.14
+   * - capacitor bench offset at tt (mV)
+     - 0.001
+     - -0.37
+
+The comparator's wiring adds about 14 fF to each latch output (OP, ON) and 7 fF to each drain of
+the input pair, which lengthens the decision by about half, so the decision row misses at both slow corners.
+The comparator must be drawn tighter and its latch given more current before it goes back in.
+
+The virtual grounds couple unequally to the Cd top plates of the other side: VGP to TDN 13.95 fF
+against 0.45 fF to TDP, and VGN to TDP 11.83 fF against 0.21 fF to TDN. Each output couples
+9.4 fF to the virtual ground that Cf already joins it to. The input gain of the capacitor bench
+falls by 1.0% while the corrections stay within 1.4 mV of the schematic's 0.598 V, which gives the gain
+error above. The coupling has not yet been traced to a route, and the array's top-plate tracks must
+be shielded or made symmetric before the conversion is judged extracted.
+
+A conversion on the extracted cells took about 27 s of CPU a converting cycle at tt, against about
+15 s on the schematic, so the two runs at four corners would need about 570 CPU-minutes. Until the
+comparator and the array are mended, signoff/modulator.toml simulates the schematics and
+signoff/stage.toml judges the extracted cells, and the rows of the specification on the extracted
+core stand on signoff/pending.
+
 Amplifier margin
 ----------------
 
