@@ -404,9 +404,9 @@ switch resistance anywhere, and the settling rows include it.
 Drawn core
 ----------
 
-layout/stage.tcl draws the three cells of the hybrid integrator in Magic with the kit's device
-generators and standard cells, and the rppd resistors through the kit's KLayout PCell
-(layout/pcell.py), which Magic then reads as a cell. Matched devices are split into units placed
+layout/stage.tcl draws the three cells of the hybrid integrator and the bias generator in Magic
+with the kit's device generators and standard cells, and the rppd resistors through the kit's
+KLayout PCell (layout/pcell.py), which Magic then reads as a cell. Matched devices are split into units placed
 ABBA with a dummy at each end. The capacitor array of sc_network holds Cs, Cd, Cf and the estimator
 units of both sides in one common-centroid array inside a ring of dummies, with the switches beside
 their plates.
