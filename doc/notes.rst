@@ -407,9 +407,11 @@ Drawn core
 layout/stage.tcl draws the three cells of the hybrid integrator and the bias generator in Magic
 with the kit's device generators and standard cells, and the rppd resistors through the kit's
 KLayout PCell (layout/pcell.py), which Magic then reads as a cell. Matched devices are split into units placed
-ABBA with a dummy at each end. The capacitor array of sc_network holds Cs, Cd, Cf and the estimator
-units of both sides in one common-centroid array inside a ring of dummies, with the switches beside
-their plates.
+ABBA with a dummy at each end. The capacitor array of sc_network has two sections, each inside a
+ring of dummies. The main one holds Cs, Cd and Cf of both sides in 5.77 um units, every row mirrored
+about a VSS spine, so that each capacitor keeps its centroid at the middle of the array. The
+estimator section holds the four estimator networks in 2.6 um units, with VSS shields beside each
+summing-node track. The switches sit in rows under the array.
 
 .. list-table::
    :header-rows: 1
