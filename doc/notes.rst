@@ -439,13 +439,13 @@ summing-node track. The switches sit in rows under the array.
    * - bias
      - 134.8 x 138.7
      - no violation
-     - matched
+     - 32 devices, 9 ports
      - 416
 
-These are the figures of ``signoff run signoff/stage.toml`` on the layout branch before its merge,
-with the same script and cells. Its one row, the OTA's settling with both arrays extracted, read
-27.0 ns at tt, 30.1 ns at ss_cold, 35.4 ns at ss_hot and 28.9 ns at ff_hot (limit 40) with the bias
-generator on its schematic, and 35.4 ns at ss_hot with the bias generator extracted too. The planted layout fault leaves the top-plate strap off one Cf unit, and LVS
+These are the figures of ``signoff run signoff/stage.toml`` in the CI run of commit 1c6dbae (see
+the README), which ended SIGNOFF PASS. Its one row, the OTA's settling with the OTA, both arrays
+and the bias generator extracted, read 27.0 ns at tt, 30.5 ns at ss_cold, 35.4 ns at ss_hot and
+28.9 ns at ff_hot (limit 40). The planted layout fault leaves the top-plate strap off one Cf unit, and LVS
 reports the floating plate.
 
 The schematics of the drawn cells hold no estimated wire loads, because LVS refuses them. The
@@ -506,8 +506,10 @@ falls by 1.0% while the corrections stay within 1.4 mV of the schematic's 0.598 
 error above. The coupling has not yet been traced to a route, and the array's top-plate tracks must
 be shielded or made symmetric before the conversion is judged extracted.
 
-A conversion on the extracted cells took about 27 s of CPU a converting cycle at tt, against about
-15 s on the schematic, so the two runs at four corners would need about 570 CPU-minutes. Until the
+A conversion at tt on the extracted cells (layout branch, the conversion bench with layout keys)
+read 0.24684 V from 0.25 V in both runs, an error of 0.53% of FS against 0.5, with a swing of
+0.328 V. It took 115 CPU-minutes for its two runs, against about 70 on the schematic, so the
+conversion at four corners would need about 460 CPU-minutes. Until the
 comparator and the array are mended, signoff/modulator.toml simulates the schematics and
 signoff/stage.toml judges the extracted cells, and the rows of the specification on the extracted
 core stand on signoff/pending.

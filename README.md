@@ -29,37 +29,58 @@ feedback goes to the digital integrators only. A sinc2 decimator by 64 gives one
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists, estimated wire loads, no layout) and
-was made by the run `bash .ci/run` on 2026-12-20, which runs `signoff run signoff/modulator.toml`.
-Figures marked "pending" stand on `signoff/pending` with their reason. The mismatch rows were run
-with 30 fixed-seed samples at tt.
+The figures come from one run of `.ci/run` on 2026-12-21 in a clean clone of commit 1c6dbae with an
+empty HOME, which ran `signoff run` on both configurations: SIGNOFF OPEN for
+`signoff/modulator.toml`, whose only open rows are those of the model, the logic bench and the flow,
+and SIGNOFF PASS for `signoff/stage.toml`. Rows marked "schematic" simulate the xschem netlists with
+estimated wire loads; "extracted" rows simulate the drawn cells with their extracted capacitance.
+The mismatch rows ran 30 fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| sinc2 result error, first conversion (% of FS) | 0.5 max | 0.284 | 0.002 | 0.019 | 0.522 (pending) |
-| sinc2 result error, after wake-up (% of FS) | 0.5 max | 0.284 | stopped (pending) | stopped (pending) | 0.522 (pending) |
-| integrator swing, transient peak (V) | 0.45 max | 0.454 (pending) | stopped (pending) | stopped (pending) | 0.416 |
-| OTA DC gain (dB) | 60 min | 66.3 | 64.9 | 62.7 | 65.6 |
-| OTA phase margin, worst of phi1 and phi2, stage 1 and 2 loads (deg) | 60 min | 76.6 | 80.6 | 80.1 | 75.0 |
-| CMFB phase margin (deg) | 45 min | 78.8 | 74.1 | 78.0 | 80.5 |
-| OTA 0.1% settling (ns) | 40 max | 28.0 | 32.3 | 36.7 | 27.6 |
-| wake-up from EN (us) | 2 max | 0.80 | 0.77 | 0.79 | 1.45 |
-| active VDDA current (uA) | 800 max at tt | 548 | 527 | 538 | 576 |
-| power-down VDDA current (uA) | 5 max at ff_hot | 0.19 | 0.13 | 0.29 | 2.49 |
-| bias current error after a 100 us ramp (%) | 1 max | 0 | 0 | 0 | 0 |
-| first OTA offset, mean and 3 sigma (mV) | 12 max | -5.19 | | | |
-| estimator comparator offset at the estimator input, mean and 3 sigma (mV) | 40 max | -21.3 | | | |
-| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | 470 | 342 | 391 | 628 |
-| model agreement, model SQNDR, logic bench, reset test, flow | | pending: not built yet | | | |
+| Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | schematic | 0.0121 | 0.0103 | 0.0200 | 0.0178 |
+| sinc2 result at +0.25 V input (V) | | schematic | 0.24993 | 0.24994 | 0.24988 | 0.25011 |
+| integrator swing, transient peak (V) | 0.45 max | schematic | 0.362 | 0.336 | 0.342 | 0.358 |
+| OTA DC gain (dB) | 60 min | schematic | 66.7 | 65.7 | 63.3 | 64.8 |
+| OTA DC gain (dB) | 60 min | extracted | 66.7 | 65.7 | 63.3 | 64.8 |
+| OTA phase margin, worst of both phases and both stage loads (deg) | 60 min | schematic | 73.7 | 76.0 | 77.6 | 72.2 |
+| OTA phase margin (deg) | 60 min | extracted | 80.2 | 80.1 | 86.7 | 77.2 |
+| CMFB phase margin (deg) | 45 min | schematic | 79.6 | 74.5 | 79.1 | 81.3 |
+| OTA 0.1% settling (ns) | 40 max | schematic | 18.8 | 22.6 | 26.5 | 18.5 |
+| OTA 0.1% settling (ns) | 40 max | extracted | 27.0 | 30.5 | 35.4 | 28.9 |
+| estimator decision at 1 mV (ns) | 3 max (own row) | schematic | 1.55 | 2.12 | 2.29 | 1.31 |
+| quantizer decision at 1 mV (ns) | | schematic | 1.26 | 1.79 | 1.98 | 1.06 |
+| wake-up from EN (us) | 2 max | schematic | 0.91 | 0.77 | 0.86 | 1.35 |
+| active VDDA current (uA) | 800 max at tt | schematic | 626 | 600 | 616 | 657 |
+| power-down VDDA current (uA) | 5 max at ff_hot | schematic | 0.18 | 0.12 | 0.29 | 2.59 |
+| bias current error after a 100 us ramp (%) | 1 max | schematic | 0 | 0 | 0 | 0 |
+| first OTA offset, mean and 3 sigma (mV) | ±12 | schematic | -4.89 to 4.82 | | | |
+| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | schematic | -13.5 to 12.5 | | | |
+| low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | schematic | -20.2 to 24.4 | | | |
+| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | schematic | 483 | 343 | 397 | 638 |
+| model agreement, model SQNDR, logic bench, reset test, flow | | | pending: not built yet | | | |
 
-The input noise is dominated by the amplifier's flicker noise and misses the stretch row, which
-gates nothing. At ss_cold and ss_hot the conversion transient stopped with "timestep too small" during the
-second conversion, after the first result, so those corners give no second result and no swing.
-Their first results were read from the run's result file with the bench's own error measure,
-because the bench stopped before it printed. The comparator offset was measured through the
-comparator bench's own capacitor network, not through sc_network.
-One conversion run takes about 60 minutes of CPU a corner and the wake bench
-about 10, against budgets of 10 and 5. The whole of CI took about 62 minutes on 8 cores.
+Only the OTA's settling is judged on the extracted cells (`signoff/stage.toml`); the extracted gain
+and phase margin are printed by the same runs. The other rows still simulate the schematics,
+because on the extracted cells the estimator comparator decides in 3.47 ns at ss_hot and the
+conversion at tt reads 0.24684 V (0.53% of FS) from a 1.1% loss of input charge in the drawn
+array. Both stand on `signoff/pending` and are described in the design notes (Drawn core). The
+input noise is dominated by the amplifier's flicker noise and misses the stretch row, which gates
+nothing.
+
+That CI run took 54.4 minutes on 8 cores and 299.8 CPU-minutes (user time), against 200. An
+extracted conversion at tt ran on the same machine for its first 35 minutes. Each conversion corner
+takes about 70 CPU-minutes for its two concurrent runs. The CPU time of each bench is in the design
+notes (Simulation time).
+
+![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
+
+| Drawn cell | Size (um) | Devices (LVS) |
+|---|---|---|
+| ota | 135.5 x 187.6 | 70 |
+| sc_network | 223.8 x 351.8 | 272 |
+| comparator | 73.4 x 56.9 | 33 |
+| bias | 134.8 x 138.7 | 32 |
 
 ## Ports
 
@@ -81,15 +102,23 @@ about 10, against budgets of 10 and 5. The whole of CI took about 62 minutes on 
 ## Building and testing
 
 The project needs the tools of the `chip` machine: ngspice 45 with d_cosim, xschem, Icarus
-Verilog, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
-machine. `signoff` judges every figure against the specification's limits; only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on
-`signoff/pending`.
+Verilog, Magic, KLayout, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command of this machine. `signoff` judges every figure against the specification's
+limits; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands on `signoff/pending`.
+
+There are two configurations. `signoff/modulator.toml` (kind models) simulates the whole circuit
+and every block from the schematics. `signoff/stage.toml` (kind analog) checks the drawn cells for
+DRC and LVS, extracts them and judges the OTA's settling on the extracted cells.
 
 | Command | What it does |
 |---|---|
-| `make conversion` | builds the cells and the digital path, then runs the conversion bench at the typical corner and prints its figures |
-| `make test` | what CI runs: the Tcl measurement tests, then `signoff run signoff/modulator.toml`, then the pending list |
+| `make` | netlists the cells, compiles the digital path and draws the layout |
+| `make test` | what CI runs: the Tcl measurement tests, then `signoff run` on each configuration, then the pending list |
+| `make conversion` | the conversion bench at the typical corner |
+| `make conversion-zero`, `make conversion-negative` | the same at 0 V and -0.25 V, outside CI |
+| `make crossings` | each block's shortest bench at ten crossing corners, outside CI, into build/crossings/results.txt |
+| `make tolerance` | the conversion at ss_cold with the sign-off deck options and with reltol 1e-4, outside CI |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## Layout of the repository
@@ -98,9 +127,11 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
 |---|---|
 | cells/ | xschem schematics of the leaf cells: ota, sc_network, comparator, bias, clockgen |
 | netlist/ | hand-written SPICE of the levels above: stage and modulator |
+| layout/ | the Magic script that draws ota, sc_network, comparator and bias, and its helpers |
 | rtl/ | the digital path in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks and the Tcl command benches |
-| scripts/ | Tcl measurements used by the benches, set-up and test scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | Tcl measurements used by the benches, set-up, test and crossing scripts |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners |
 | tests/ | tcltest tests of the measurements, their cases, and planted faults |
 | doc/ | design notes and the design review |
