@@ -281,6 +281,77 @@ held output of the sequence differs (0.3076 V in the reference, 0.2980 V with ch
 peak above the largest held output is 0.130 V in the reference, 0.128 V with chgtol 1e-13 and
 0.128 V with the default charge tolerance, so the transient itself is resolved.
 
+CPU time by bench
+~~~~~~~~~~~~~~~~~
+
+CPU seconds (user) of ``signoff sim signoff/modulator.toml BENCH --corner C -j 1`` in the clone of
+commit 1c6dbae that ran CI, up to six such runs at a time on 8 cores. The conversion's figures are
+CPU minutes for its two runs together, from this session's runs with ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - conversion (min)
+     - 69.6 (0 V input)
+     - 71.3
+     - not measured alone
+     - not measured alone
+   * - ota
+     - 95
+     - 112
+     - 93
+     - 110
+   * - comparator, 30 samples
+     - 583
+     -
+     -
+     -
+   * - offset, 30 samples
+     - 68
+     -
+     -
+     -
+   * - comparator_timing
+     - 78
+     - 62
+     - 69
+     - 59
+   * - capacitor (not in CI)
+     - 312
+     - 357
+     - 279
+     - 285
+   * - noise
+     - 14
+     - 16
+     - 8
+     - 11
+   * - startup
+     - 8
+     - 6
+     - 7
+     - 7
+   * - clockgen (not in CI)
+     - 58
+     - 49
+     - 58
+     - 66
+   * - switch (not in CI)
+     - 2
+     - 1
+     - 2
+     - 2
+
+The whole of ``.ci/run`` took 299.8 CPU-minutes and 54.4 minutes on 8 cores in that CI run. The
+eight conversion runs took 35 to 45 minutes each by ngspice's own clock, on a machine that carried
+about ten processes. The comparator's 30 samples cost more than before because its
+search now takes steps of at most 0.2 ns through each decision.
+
 Timestep too small
 ------------------
 
@@ -313,6 +384,13 @@ gave none. rshunt 1e12 in the three benches gives every operating point, and ste
 0.2 ns through the comparator bench's decision pass sample 15 (a 0.1 ns limit, reltol 1e-4 and
 trapezoidal integration each passed it too). Over 30 samples at tt that bench then read 3-sigma
 offsets of -13.1 mV (high comparator) and 24.3 mV (low comparator) in 7.4 CPU-minutes.
+
+The conversion at -0.25 V (``make conversion-negative``, tt, on the circuit of commit b28a18b)
+stopped in run b at 6.85 us, with a singular matrix at the steering gate node GAP of stage 1 and then
+timestep too small at node inp, so the bench printed no figure. Run b alone was repeated from the
+same deck with reltol 5e-4, with rshunt 1e12 and with trtol and xtrtol 4, and each ran past that
+point. The sign-off decks are unchanged, since all four corners of CI ran through with them, and
+the case stays recorded here. At 0 V (``make conversion-zero``) both results read -0.05 mV.
 
 The clock generator bench found no operating point at ss with typical passives (a crossing corner),
 0 C or 1 C alike. Its direct Newton iteration ended with NaN at every node, clk and pd included, and

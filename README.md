@@ -34,6 +34,9 @@ empty HOME, which ran `signoff run` on both configurations: SIGNOFF OPEN for
 `signoff/modulator.toml`, whose only open rows are those of the model, the logic bench and the flow,
 and SIGNOFF PASS for `signoff/stage.toml`. Rows marked "schematic" simulate the xschem netlists with
 estimated wire loads; "extracted" rows simulate the drawn cells with their extracted capacitance.
+The estimated wiring of the drawn cells sits in the stage and modulator netlists, so the block
+benches that instantiate a cell directly (ota, comparator, offset) run without it on the
+schematic, and the extracted settling is the one to read.
 The mismatch rows ran 30 fixed-seed samples at tt.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
