@@ -73,8 +73,19 @@ nothing.
 
 That CI run took 54.4 minutes on 8 cores and 299.8 CPU-minutes (user time), against 200. An
 extracted conversion at tt ran on the same machine for its first 35 minutes. Each conversion corner
-takes about 70 CPU-minutes for its two concurrent runs. The CPU time of each bench is in the design
-notes (Simulation time).
+takes about 70 CPU-minutes for its two concurrent runs. The other benches, in CPU seconds at
+tt, ss_cold, ss_hot and ff_hot, measured with `/usr/bin/time` on single `signoff sim` runs in the
+same clone (design notes, Simulation time):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ota | 95 | 112 | 93 | 110 |
+| comparator_timing | 78 | 62 | 69 | 59 |
+| noise | 14 | 16 | 8 | 11 |
+| startup | 8 | 6 | 7 | 7 |
+| comparator, 30 samples | 583 | | | |
+| offset, 30 samples | 68 | | | |
+| capacitor (outside CI) | 312 | 357 | 279 | 285 |
 
 ![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
 
