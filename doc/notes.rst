@@ -601,8 +601,10 @@ small-signal time constant set it and not slewing. The CMFB capacitors were abou
 load (44 MHz of crossover without them). They stay, so that the common-mode loop keeps its speed,
 and a second tail device (MTAIL2, 40 uA) takes the pair to 70 uA a side. The folding sinks grew to
 25 fingers, because at 0.19 V of drain voltage the 15-finger M3 mirrored about 13% below its ratio,
-which left 45 uA in the CMFB sink M4 and the outputs 12 mV above VCM. Settling is now 22.3 to
-30.0 ns and the phase margin 72.5 to 77.4 degrees over the corners, and each OTA draws about 260 uA.
+which left 45 uA in the CMFB sink M4 and the outputs 12 mV above VCM. The ota bench then read
+settling of 22.3 to 30.0 ns and a phase margin of 72.5 to 77.4 degrees over the corners, with the
+cells' estimated wire loads still in their schematics, and each OTA draws about 260 uA. The
+extracted figures are under Drawn core.
 
 The output range of the OTA at ss_hot stays short of the full 0.45 V differential: the gain falls
 3 dB at 0.37 V, and is 56.0 dB at 0.45 V, because M6's output conductance rises steeply once its
