@@ -118,7 +118,9 @@ the old miss was sizing: the new devices decide in 1.78 ns at ss_cold with the p
 A first StrongARM sizing (tail 4u/0.13u, pair 8u/0.5u, latch 2u/0.13u) gave about 11.5 mV sigma
 over 10 samples through the network. The latch NMOS sit in series with the pair and their offset
 reaches the input almost undivided, so in a breakdown of the comparator alone they gave 6.3 mV of
-the 8.8 mV input sigma. The sizes above give 6.4 mV (high) and 6.9 mV (low) sigma over 30 samples.
+the 8.8 mV input sigma. The sizes above gave 6.4 mV (high) and 6.9 mV (low) sigma over 30 samples
+when they were chosen. In the CI run of commit 1c6dbae the mean and 3-sigma bounds were -13.5 to
+12.5 mV (high) and -20.2 to 24.4 mV (low).
 
 A 92 mV systematic offset came from uneven charge injection as the estimator bottom plates opened,
 because the reference switches were an NMOS on one side and a PMOS on the other. Every reference
