@@ -390,8 +390,8 @@ offsets of -13.1 mV (high comparator) and 24.3 mV (low comparator) in 7.4 CPU-mi
 The conversion at -0.25 V (``make conversion-negative``, tt, on the circuit of commit b28a18b)
 stopped in run b at 6.85 us, with a singular matrix at the steering gate node GAP of stage 1 and then
 timestep too small at node inp, so the bench printed no figure. Run b alone was repeated from the
-same deck with reltol 5e-4, with rshunt 1e12 and with trtol and xtrtol 4, and each ran past that
-point. The sign-off decks are unchanged, since all four corners of CI ran through with them, and
+same deck with reltol 5e-4, with rshunt 1e12 and with trtol and xtrtol 4, and each ran to its end
+at 17.2 us. The sign-off decks are unchanged, since all four corners of CI ran through with them, and
 the case stays recorded here. At 0 V (``make conversion-zero``) both results read -0.05 mV.
 
 The clock generator bench found no operating point at ss with typical passives (a crossing corner),
