@@ -1111,7 +1111,10 @@ proc draw_cap_array {} {
     units microns
     set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
-    set right [array_section $main_unit $main_pitch $main 0 spine 0 $main_trunks]
+    # the main section shields its top-plate tracks too: the highest bottom-plate track of a row (Cd in
+    # the sampling rows, the output in the feedback rows) would otherwise couple to the top-plate track
+    # above it and add to that capacitor alone, which put the drawn Cs/Cd ratio 1% low
+    set right [array_section $main_unit $main_pitch $main 0 spine 1 $main_trunks]
     array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right 1
 }
 
