@@ -490,8 +490,8 @@ KLayout PCell (layout/pcell.py), which Magic then reads as a cell. Matched devic
 ABBA with a dummy at each end. The capacitor array of sc_network has two sections, each inside a
 ring of dummies. The main one holds Cs, Cd and Cf of both sides in 5.77 um units, every row mirrored
 about a VSS spine, so that each capacitor keeps its centroid at the middle of the array. The
-estimator section holds the four estimator networks in 2.6 um units, with VSS shields beside each
-summing-node track. The switches sit in rows under the array.
+estimator section holds the four estimator networks in 2.6 um units. In both sections the top-plate
+tracks run between VSS shields. The switches sit in rows under the array.
 
 .. list-table::
    :header-rows: 1
@@ -544,8 +544,7 @@ Extracted against schematic
 The cells were simulated extracted (capacitance only) through signoff/modulator.toml with layout
 keys, one bench at a time on the layout branch, against the same benches with ``--schematic``. The
 slow-corner decision times on the schematic are those of main's cells with their estimated wire
-loads. At ff_hot the extracted capacitor bench read a gain error of -1.24% and an offset of
--0.44 mV.
+loads. The capacitor bench figures are those of the shielded array described below.
 
 .. list-table::
    :header-rows: 1
@@ -570,25 +569,52 @@ loads. At ff_hot the extracted capacitor bench read a gain error of -1.24% and a
      - -10.6 and 6.4
    * - capacitor bench gain error at tt (%)
      - 0.023
-     - -1.14
+     - -0.034
    * - capacitor bench offset at tt (mV)
      - 0.001
-     - -0.37
+     - -0.63
+   * - capacitor bench input gain at tt
+     - 0.87283
+     - 0.87612
+   * - capacitor bench corrections at tt (V)
+     - 0.59839, 0.59835
+     - 0.60100, 0.60095
 
 The comparator's wiring adds about 14 fF to each latch output (OP, ON) and 7 fF to each drain of
 the input pair, which lengthens the decision by about half, so the decision row misses at both slow corners.
 The comparator must be drawn tighter and its latch given more current before it goes back in.
 
-The virtual grounds couple unequally to the Cd top plates of the other side: VGP to TDN 13.95 fF
-against 0.45 fF to TDP, and VGN to TDP 11.83 fF against 0.21 fF to TDN. Each output couples
-9.4 fF to the virtual ground that Cf already joins it to. The input gain of the capacitor bench
-falls by 1.0% while the corrections stay within 1.4 mV of the schematic's 0.598 V, which gives the gain
-error above. The coupling has not yet been traced to a route, and the array's top-plate tracks must
-be shielded or made symmetric before the conversion is judged extracted.
+In the first drawing of the main section, the highest bottom-plate track of each row (BDB in the
+sampling rows, the output in the feedback rows) ran next to the top-plate tracks in the gap
+above it. Those couplings (TSP to BDBP 9.4 fF and TDP to OUTP 5.9 fF, with the same on the N side)
+add to Cd and Cf but hardly to Cs. The extracted input gain fell 1.0% below the schematic's and the
+gain error read -1.14% at tt (-1.24% at ff_hot). A copy of the schematic deck with the couplings
+among the switched nets added by hand read an input gain of 0.86317 and a gain error of -1.22%, so
+these couplings account for the error. With the top-plate tracks between VSS shields, the wiring
+adds between 2.4 and 2.9% to each capacitor on the differential charge path (Cs 9.5 fF, Cf 9.6 fF,
+Cd 23.9 fF), and the gain error is -0.034% at tt. The new drawing has not been run at the other
+corners. The shields add about 11 fF to the top plates of each side, which lengthened the OTA's
+settling in signoff/stage.toml to 27.6 ns at tt, 31.0 ns at ss_cold, 36.1 ns at ss_hot and 29.5 ns
+at ff_hot.
 
-A conversion at tt on the extracted cells (layout branch, the conversion bench with layout keys)
-read 0.24684 V from 0.25 V in both runs, an error of 0.53% of FS against 0.5, with a swing of
-0.328 V. It took 115 CPU-minutes for its two runs, against about 70 on the schematic, so the
+Each virtual ground couples strongly to the top plates of its own side (VGP to TDN 18.1 fF, VGN to
+TDP 16.4 fF, VGP to TSN 4.8 fF, VGN to TSP 5.3 fF). These couplings move no charge, because the
+plates rest at VCMI in phi1 and join that same virtual ground in phi2. To the top plates of the
+other side each virtual ground couples less than 0.5 fF. Each output still couples 9.2 to 9.5 fF
+to the virtual ground that Cf joins it to, and this is most of Cf's share above.
+
+The offset moved from -0.37 to -0.63 mV. The top plates of the P side have 6.1 fF more capacitance
+to fixed nets, mostly VSS, than those of the N side, and this difference is charged across the
+60 mV between VCMI and the virtual grounds in every cycle. The P rows include both edge rows next
+to the dummies, and an extraction with the row order swapped put 5.4 fF more on the N side
+instead. In the first drawing an imbalance of 1.0 fF at the Cs
+bottom plates, which step from the input common mode to VCMI, partly cancelled it. The shields
+reduced that imbalance to 0.4 fF. An estimate from the two imbalances moves the offset by 0.32 mV,
+close to the 0.26 mV measured.
+
+A conversion at tt on the extracted cells with the first array (layout branch, the conversion
+bench with layout keys) read 0.24684 V from 0.25 V in both runs, an error of 0.53% of FS against
+0.5, with a swing of 0.328 V. It took 115 CPU-minutes for its two runs, against about 70 on the schematic, so the
 conversion at four corners would need about 460 CPU-minutes. Until the
 comparator and the array are mended, signoff/modulator.toml simulates the schematics and
 signoff/stage.toml judges the extracted cells, and the rows of the specification on the extracted
