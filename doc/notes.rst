@@ -579,6 +579,35 @@ The comparator's wiring adds about 14 fF to each latch output (OP, ON) and 7 fF 
 the input pair, which lengthens the decision by about half, so the decision row misses at both slow corners.
 The comparator must be drawn tighter and its latch given more current before it goes back in.
 
+The comparator was then redrawn in four rows from the bottom: the tail, the input pair, the latch
+with its reset switches and the inverters on its outputs, and the output latch and buffer. Its
+tracks and trunks are at 0.6 um pitch, and the clock and both supplies each run on two trunks
+mirrored about the axis of the input pair, because one trunk beside the axis crossed the drain
+track of one side only. The cell is 41.7 x 55.0 um. Extracted together with the sc_network, the
+comparator_timing bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - estimator decision at 1 mV (ns)
+     - 1.95, 1.96
+     - 3.10, 3.13
+   * - quantizer decision at 1 mV (ns)
+     - 1.84
+     - 2.89
+   * - nominal estimator offset (mV)
+     - -7.1 and 3.1
+     - -5.9 and 1.9
+
+Each latch output still carries 16 fF of wiring (9 fF of it to the supplies, 3.3 fF to the other
+output), and each pair drain 20 fF, most of it inside the common-centroid pair (4.8 fF to TAIL and
+3.9 fF to its own gate). The channel router's stubs and tracks set this floor, so the decision row
+still misses at ss_hot. At ss_cold the bench's operating point failed in gmin, source and transient
+stepping (trouble with node vcm) during the trip search, so no ss_cold figure was read.
+
 The virtual grounds couple unequally to the Cd top plates of the other side: VGP to TDN 13.95 fF
 against 0.45 fF to TDP, and VGN to TDP 11.83 fF against 0.21 fF to TDN. Each output couples
 9.4 fF to the virtual ground that Cf already joins it to. The input gain of the capacitor bench

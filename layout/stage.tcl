@@ -207,38 +207,41 @@ set sc_rows [list \
 set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P2B P1D P1DB P2D P2DB
     P2E P2EB RST ESTHP ESTHN ESTLP ESTLN EHI ELO PD}
 
-# comparator: output latch and buffer, with the latch's input gate in the middle, then the tail and
-# the core row, whose two halves mirror each other about the input pair; the input pair is placed
-# ABBA BAAB with dummies, so that it is common-centroid and a mirror image of itself with its sides
-# exchanged
+# comparator rows from the bottom: the tail, the input pair, the latch with its reset switches and
+# the inverters on its outputs, then the output latch and buffer, so that the latch nodes stay in one
+# channel and the drain nodes reach it across the latch row alone
+# the input pair is placed ABBA BAAB with dummies, so that it is common-centroid and a mirror image
+# of itself with its sides exchanged, and the latch row mirrors its halves about the same axis
 set comparator_rows {
-    {1.5 {
-        {x1 kit sg13g2_inv_1 {Y NP A OP VDD VDD VSS VSS}}
-        {x6 kit sg13g2_buf_2 {X OUT A Q VDD VDD VSS VSS}}
-        {x3 kit sg13g2_nor2b_1 {Y SET A NN B_N NP VDD VDD VSS VSS}}
-        {x5 kit sg13g2_nor2_1 {Y QB A SET B Q VDD VDD VSS VSS}}
-        {x4 kit sg13g2_nor2_1 {Y Q A CLR B QB VDD VDD VSS VSS}}
-        {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
-    }}
     {1.5 {
         {MTAIL n 1 0.5 1 1 {TAIL CLK VSS VSS}}
     }}
     {1.5 {
-        {MRDP p 0.5 0.13 1 1 {DP CLK VDD VDD}}
-        {MROP p 0.5 0.13 1 1 {OP CLK VDD VDD}}
-        {MLPP p 2 0.26 1 1 {OP ON VDD VDD}}
-        {MLNP n 4 0.5 1 1 {OP ON DP VSS}}
         {MINP n 16 0.5 4 4 {DP INP TAIL VSS} a abbabaab}
         {MINN n 16 0.5 4 4 {DN INN TAIL VSS} a}
+    }}
+    {0.4 {
+        {MRDP p 0.5 0.13 1 1 {DP CLK VDD VDD}}
+        {MROP p 0.5 0.13 1 1 {OP CLK VDD VDD}}
+        {x1 kit sg13g2_inv_1 {Y NP A OP VDD VDD VSS VSS}}
+        {MLPP p 2 0.26 1 1 {OP ON VDD VDD}}
+        {MLNP n 4 0.5 1 1 {OP ON DP VSS}}
         {MLNN n 4 0.5 1 1 {ON OP DN VSS} mirror}
         {MLPN p 2 0.26 1 1 {ON OP VDD VDD} mirror}
+        {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
         {MRON p 0.5 0.13 1 1 {ON CLK VDD VDD} mirror}
         {MRDN p 0.5 0.13 1 1 {DN CLK VDD VDD} mirror}
+    }}
+    {0.4 {
+        {x6 kit sg13g2_buf_2 {X OUT A Q VDD VDD VSS VSS}}
+        {x3 kit sg13g2_nor2b_1 {Y SET A NN B_N NP VDD VDD VSS VSS}}
+        {x5 kit sg13g2_nor2_1 {Y QB A SET B Q VDD VDD VSS VSS}}
+        {x4 kit sg13g2_nor2_1 {Y Q A CLR B QB VDD VDD VSS VSS}}
     }}
 }
 
 set comparator_ports {VDD VSS INP INN CLK CLR OUT}
-set comparator_pairs {{INP INN} {DP DN} {OP ON} {NP NN}}
+set comparator_pairs {{OP ON} {INP INN} {DP DN} {NP NN}}
 
 # bias generator: the cascoded mirrors in pairs of equal devices, the reference paired with the first
 # output, then the power-down switches, the resistors and the VCMI capacitor above
@@ -1182,17 +1185,41 @@ proc draw_sc_network {} {
 # widest, so that the two halves of each row mirror each other about one axis
 proc draw_comparator {} {
     global comparator_rows comparator_ports comparator_pairs balanced row_ends mirror_axis
+    global track_pitch trunk_pitch channels tracks
     set balanced $comparator_pairs
+    set pitches [list $track_pitch $trunk_pitch]
+
+    # tracks and trunks at the closest pitch that keeps metal spacing, since the stubs of the latch
+    # and drain nodes climb past every track below their own
+    set track_pitch 0.6
+    set trunk_pitch 0.6
     draw_rows comparator $comparator_rows
-    set widest [tcl::mathfunc::max {*}$row_ends]
-    set starts [lmap end $row_ends {snap [expr {($widest - $end) / 2.0}]}]
+    set widths [lmap end $row_ends spec $comparator_rows {expr {$end - [lindex $spec 0]}}]
+    set widest [tcl::mathfunc::max {*}$widths]
+    set starts [lmap width $widths {snap [expr {($widest - $width) / 2.0}]}]
     load scratch
     cellname delete comparator
     draw_rows comparator $comparator_rows $starts
-    set mirror_axis [expr {($widest - [lindex $comparator_rows 0 0]) / 2.0}]
-    route_trunks $comparator_ports
+    set mirror_axis [expr {$widest / 2.0}]
+
+    # clock and supplies each get two trunks mirrored about the axis, since a single trunk beside the
+    # axis crosses the tracks of one half only and its coupling would be an offset
+    set anchors [dict create]
+    foreach net {CLK VSS VDD} offset {1.2 1.8 2.4} {
+        set top {}
+        foreach index $channels {
+            if {![dict exists $tracks($index) $net]} continue
+            set ty [dict get $tracks($index) $net]
+            if {$top eq "" || $ty > $top} {set top $ty}
+        }
+        foreach sense {-1 1} {
+            dict lappend anchors $net [list [snap [expr {$mirror_axis + $sense * $offset}]] $top]
+        }
+    }
+    route_trunks $comparator_ports $anchors
     set mirror_axis ""
     set balanced {}
+    lassign $pitches track_pitch trunk_pitch
     select top cell
     gds write comparator.gds
 }

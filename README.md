@@ -65,7 +65,7 @@ The mismatch rows ran 30 fixed-seed samples at tt.
 
 Only the OTA's settling is judged on the extracted cells (`signoff/stage.toml`); the extracted gain
 and phase margin are printed by the same runs. The other rows still simulate the schematics,
-because on the extracted cells the estimator comparator decides in 3.47 ns at ss_hot and the
+because on the extracted cells the estimator comparator decides in 3.13 ns at ss_hot and the
 conversion at tt reads 0.24684 V (0.53% of FS) from a 1.1% loss of input charge in the drawn
 array. Both stand on `signoff/pending` and are described in the design notes (Drawn core). The
 input noise is dominated by the amplifier's flicker noise and misses the stretch row, which gates
@@ -93,7 +93,7 @@ same clone (design notes, Simulation time):
 |---|---|---|
 | ota | 135.5 x 187.6 | 70 |
 | sc_network | 223.8 x 351.8 | 272 |
-| comparator | 73.4 x 56.9 | 33 |
+| comparator | 41.7 x 55.0 | 33 |
 | bias | 134.8 x 138.7 | 32 |
 
 ## Ports
