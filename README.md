@@ -65,9 +65,14 @@ The mismatch rows ran 30 fixed-seed samples at tt.
 
 Only the OTA's settling is judged on the extracted cells (`signoff/stage.toml`); the extracted gain
 and phase margin are printed by the same runs. The other rows still simulate the schematics,
-because on the extracted cells the estimator comparator decides in 3.47 ns at ss_hot and the
-conversion at tt reads 0.24684 V (0.53% of FS) from a 1.1% loss of input charge in the drawn
-array. Both stand on `signoff/pending` and are described in the design notes (Drawn core). The
+because on the extracted cells the estimator comparator decides in 3.13 ns at ss_hot, after a
+second, tighter drawing. The first drawing of the array lost 1.1% of the input charge, and the
+conversion at tt read 0.24684 V (0.53% of FS). The array's top-plate tracks now run between VSS
+shields, and the capacitor bench then reads -0.034% at tt, but the conversion has not been run
+extracted again. Both stand on `signoff/pending` and are described in the design notes (Drawn
+core). The extracted figures in the table come from the CI run, before the shields and the
+redrawn comparator; with them, `signoff run signoff/stage.toml` read settling of 27.6, 31.0, 36.1
+and 29.5 ns on the layout branches. The
 input noise is dominated by the amplifier's flicker noise and misses the stretch row, which gates
 nothing.
 
@@ -93,7 +98,7 @@ same clone (design notes, Simulation time):
 |---|---|---|
 | ota | 135.5 x 187.6 | 70 |
 | sc_network | 223.8 x 351.8 | 272 |
-| comparator | 73.4 x 56.9 | 33 |
+| comparator | 41.7 x 55.0 | 33 |
 | bias | 134.8 x 138.7 | 32 |
 
 ## Ports
