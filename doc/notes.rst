@@ -624,7 +624,7 @@ adds between 2.4 and 2.9% to each capacitor on the differential charge path (Cs 
 Cd 23.9 fF), and the gain error is -0.034% at tt. The new drawing has not been run at the other
 corners. The shields add about 11 fF to the top plates of each side, which lengthened the OTA's
 settling in signoff/stage.toml to 27.6 ns at tt, 31.0 ns at ss_cold, 36.1 ns at ss_hot and 29.5 ns
-at ff_hot.
+at ff_hot (a run in a clean clone of commit 8222478, with the redrawn comparator, SIGNOFF PASS).
 
 Each virtual ground couples strongly to the top plates of its own side (VGP to TDN 18.1 fF, VGN to
 TDP 16.4 fF, VGP to TSN 4.8 fF, VGN to TSP 5.3 fF). These couplings move no charge, because the

@@ -71,8 +71,8 @@ conversion at tt read 0.24684 V (0.53% of FS). The array's top-plate tracks now 
 shields, and the capacitor bench then reads -0.034% at tt, but the conversion has not been run
 extracted again. Both stand on `signoff/pending` and are described in the design notes (Drawn
 core). The extracted figures in the table come from the CI run, before the shields and the
-redrawn comparator; with them, `signoff run signoff/stage.toml` read settling of 27.6, 31.0, 36.1
-and 29.5 ns on the layout branches. The
+redrawn comparator; with them, `signoff run signoff/stage.toml` in a clean clone of commit 8222478 ended SIGNOFF PASS
+with settling of 27.6, 31.0, 36.1 and 29.5 ns at tt, ss_cold, ss_hot and ff_hot. The
 input noise is dominated by the amplifier's flicker noise and misses the stretch row, which gates
 nothing.
 
