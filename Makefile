@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings layout clean
+.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
 
-all: cells rtl layout
+all: cells rtl layout extracted
 
 cells: $(NETLISTS)
 
@@ -60,6 +60,18 @@ $(LAYOUTS) &: layout/stage.tcl layout/pcell.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
 	@! grep -a 'Error parsing' build/layout/magic.log && ls $(LAYOUTS) >/dev/null || \
 	  { tail -20 build/layout/magic.log; rm -f $(LAYOUTS); exit 1; }
+
+# the drawn cells extracted for simulation, with parallel fingers merged (layout/extract.tcl)
+EXTRACTED := $(patsubst %,build/extracted/%.spice,ota sc_network comparator)
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: layout/extract.tcl $(LAYOUTS) $(patsubst %,build/cells/%.spice,ota sc_network comparator)
+	@mkdir -p build/extracted
+	@rm -f $(EXTRACTED)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/extracted/magic.log 2>&1
+	@! grep -a 'Error' build/extracted/magic.log && ls $(EXTRACTED) >/dev/null || \
+	  { tail -20 build/extracted/magic.log; rm -f $(EXTRACTED); exit 1; }
 
 clean:
 	rm -rf build

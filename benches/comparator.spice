@@ -69,9 +69,11 @@ xwire_elo elo 0 cparasitic C=15f
 .nodeset v(xhigh.q)=0 v(xhigh.qb)={vdd} v(xlow.q)=0 v(xlow.qb)={vdd} v(ehi)=0 v(elo)=0
 
 .control
-* trip points at 1e-3 stay within one 1 mV step of those at 1e-4 at every corner, at half the
-* cost; decision times need 1e-4 and come from comparator_timing
-option reltol=1e-3
+* trip points at 1e-3 stayed within one 1 mV step of those at 1e-4 at every corner, at half the
+* cost; decision times need 1e-4 and come from comparator_timing. With the faster latch (0.26u),
+* 2 of 30 samples at 1e-3 stopped with timestep too small as it regenerated, and 1 of 30 extracted
+* with the conversion decks' chgtol and trtol added; with 5e-4 and those, all 30 ran
+option reltol=5e-4 chgtol=5e-14 trtol=5
 
 * direct Newton fails on the network, and spice3 gmin stepping takes a fifth of the iterations
 option noopiter

@@ -214,7 +214,7 @@ set sc_ports {VDD VSS INP INN OUTP OUTN VGP VGN VCM VCMI VREFP VREFN P1 P1B P2 P
 # of itself with its sides exchanged, and the latch row mirrors its halves about the same axis
 set comparator_rows {
     {1.5 {
-        {MTAIL n 1 0.5 1 1 {TAIL CLK VSS VSS}}
+        {MTAIL n 2 0.5 1 1 {TAIL CLK VSS VSS}}
     }}
     {1.5 {
         {MINP n 16 0.5 4 4 {DP INP TAIL VSS} a abbabaab}
@@ -225,8 +225,8 @@ set comparator_rows {
         {MROP p 0.5 0.13 1 1 {OP CLK VDD VDD}}
         {x1 kit sg13g2_inv_1 {Y NP A OP VDD VDD VSS VSS}}
         {MLPP p 2 0.26 1 1 {OP ON VDD VDD}}
-        {MLNP n 4 0.5 1 1 {OP ON DP VSS}}
-        {MLNN n 4 0.5 1 1 {ON OP DN VSS} mirror}
+        {MLNP n 4 0.26 1 1 {OP ON DP VSS}}
+        {MLNN n 4 0.26 1 1 {ON OP DN VSS} mirror}
         {MLPN p 2 0.26 1 1 {ON OP VDD VDD} mirror}
         {x2 kit sg13g2_inv_1 {Y NN A ON VDD VDD VSS VSS}}
         {MRON p 0.5 0.13 1 1 {ON CLK VDD VDD} mirror}
@@ -910,6 +910,12 @@ proc route_trunks {ports {anchors {}}} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
             rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
+            # an inner net takes its schematic name once, so that benches can probe it extracted
+            if {$net ni $ports && $net ni $labelled} {
+                box values [snap $x1]um [snap $ty]um [snap [expr {$x1 + 0.3}]]um [snap [expr {$ty + 0.3}]]um
+                label $net c metal4
+                lappend labelled $net
+            }
         }
     }
     return [dict keys $trunk_x]

@@ -20,19 +20,4 @@ xwire_elo ELO VSS cparasitic C=15f
 xwire_outp OUTP VSS cparasitic C=20f
 xwire_outn OUTN VSS cparasitic C=20f
 
-* wiring inside the drawn cells, estimated for their schematics: amplifier outputs 20f, array
-* outputs 15f, phase lines across the array 30f
-xcell_outp OUTP VSS cparasitic C=35f
-xcell_outn OUTN VSS cparasitic C=35f
-xcell_p1 P1 VSS cparasitic C=30f
-xcell_p1b P1B VSS cparasitic C=30f
-xcell_p2 P2 VSS cparasitic C=30f
-xcell_p2b P2B VSS cparasitic C=30f
-xcell_p1d P1D VSS cparasitic C=30f
-xcell_p1db P1DB VSS cparasitic C=30f
-xcell_p2d P2D VSS cparasitic C=30f
-xcell_p2db P2DB VSS cparasitic C=30f
-xcell_p2e P2E VSS cparasitic C=30f
-xcell_p2eb P2EB VSS cparasitic C=30f
-
 .ends stage

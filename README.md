@@ -127,12 +127,15 @@ limits; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN m
 failure stands on `signoff/pending`.
 
 There are two configurations. `signoff/modulator.toml` (kind models) simulates the whole circuit
-and every block from the schematics. `signoff/stage.toml` (kind analog) checks the drawn cells for
-DRC and LVS, extracts them and judges the OTA's settling on the extracted cells.
+and every block, with the drawn ota, sc_network and comparator as layout/extract.tcl extracts them
+(capacitance only, parallel fingers merged into one instance with m), which signoff matches to
+their schematics first; the bias generator and the clock generator simulate from their schematics.
+`signoff/stage.toml` (kind analog) checks the drawn cells for DRC and LVS, extracts them with
+signoff's own extraction and judges the OTA's settling on them.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, compiles the digital path and draws the layout |
+| `make` | netlists the cells, compiles the digital path, draws the layout and extracts the drawn cells for simulation |
 | `make test` | what CI runs: the Tcl measurement tests, then `signoff run` on each configuration, then the pending list |
 | `make conversion` | the conversion bench at the typical corner |
 | `make conversion-zero`, `make conversion-negative` | the same at 0 V and -0.25 V, outside CI |
