@@ -66,7 +66,7 @@ EXTRACTED := $(patsubst %,build/extracted/%.spice,ota sc_network comparator)
 
 extracted: $(EXTRACTED)
 
-$(EXTRACTED) &: layout/extract.tcl $(LAYOUTS) $(patsubst %,build/cells/%.spice,ota sc_network comparator)
+$(EXTRACTED) &: layout/extract.tcl layout/netlist.tcl $(LAYOUTS) $(patsubst %,build/cells/%.spice,ota sc_network comparator)
 	@mkdir -p build/extracted
 	@rm -f $(EXTRACTED)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/extracted/magic.log 2>&1

@@ -668,19 +668,33 @@ signoff matches each to its schematic before it simulates it: a run with the lat
 netlist changed by hand was refused. The layout now labels every inner net that has a channel
 track with its schematic name, so that benches can probe the comparator's output latch.
 
-The conversion at tt on these netlists read 0.24945 V in both runs (-0.092% of FS), a swing of
-0.327 V, 635 uA active, 0.18 uA powered down and a wake-up of 0.90 us, in 63.8 CPU-minutes for the
-two runs against 69.6 on the schematic (``signoff sim signoff/modulator.toml conversion --corner
-tt``). The capacitor bench read a gain error of -0.031% and an offset of -0.42 mV at tt.
+Magic gives a shared diffusion's area to one of the devices on it and writes zero for the others.
+The kit's model computes all four junction figures from the width when a device's source area is
+zero, so such a device gets area that Magic already counted on another. In the first merged
+netlists this put 1.4 um2 more on one drain of the comparator's input pair than on the other, and
+the estimator trip points at tt read -16.1 and 12.9 mV in comparator_timing; signoff's own
+extraction, which passes the zeros on, read -7.9 and 3.4 mV. The script now writes a zero source
+area as 1e-30 m2, so every net carries the area that Magic found on it, and the trip points read
+-9.4 and 6.1 mV (-2.1 and 2.1 on the schematics; -5.6 and 3.1 with only the comparator extracted,
+-8.6 and 8.6 with only sc_network extracted). With this fix, the quantizer in that bench still
+gives no decision at 1 mV (it decides at 5 mV, in 1.37 ns), and it decides at 1 mV with only the
+comparator extracted; no row judges the quantizer's offset, which the loop shapes like its
+quantization error.
 
-Third attempt at the decision row. Extracted with these netlists, the comparator of the second
-drawing decided in 3.18 ns at ss_hot. Variants of its extracted netlist at ss_hot, outside the
+A conversion at tt on the first merged netlists (before that fix) read 0.24945 V in both runs
+(-0.092% of FS), a swing of 0.327 V, 635 uA active, 0.18 uA powered down and a wake-up of
+0.90 us, in 63.8 CPU-minutes for the two runs against 69.6 on the schematic (``signoff sim
+signoff/modulator.toml conversion --corner tt``). The capacitor bench on them read a gain error of
+-0.031% and an offset of -0.42 mV at tt.
+
+Third attempt at the decision row. Extracted with the first merged netlists, the comparator of
+the second drawing decided in 3.18 ns at ss_hot. Variants of that netlist at ss_hot, outside the
 repository: the tail at 2u gave 2.75 ns, at 4u 2.51 ns but a nominal trip error of 17 mV against
-11; latch NMOS of 4u/0.26u gave 2.86 ns; both together 2.33 ns; wider latch NMOS (6u/0.3u, 8u/0.26u)
-raised the nominal trip error to 27 and 38 mV. The comparator now has a 2u/0.5u tail and 4u/0.26u
-latch NMOS. Extracted, comparator_timing decides in 1.45, 2.13, 2.31 and 1.19 ns at tt, ss_cold,
-ss_hot and ff_hot (all four corners in one ``signoff sim``), and its ss_cold operating point,
-which failed with the second drawing, is found.
+11; latch NMOS of 4u/0.26u gave 2.86 ns; both together 2.33 ns; wider latch NMOS (6u/0.3u,
+8u/0.26u) raised the nominal trip error to 27 and 38 mV. The comparator now has a 2u/0.5u tail
+and 4u/0.26u latch NMOS. Extracted (first merged netlists), comparator_timing decided in 1.45,
+2.13, 2.31 and 1.19 ns at tt, ss_cold, ss_hot and ff_hot (all four corners in one ``signoff
+sim``), and its ss_cold operating point, which failed with the second drawing, was found.
 
 The faster latch made the comparator bench's transient stop with timestep too small in 2 of 30
 samples at reltol 1e-3, and in 1 of 30 extracted with chgtol 5e-14 and trtol 5 added. Each of
@@ -688,26 +702,16 @@ those samples ran through alone with a 0.1 ns step limit, and with reltol 5e-4; 
 reltol 5e-4 with the two tolerances, and with them all 30 samples ran, on the schematics and
 extracted.
 
-First extracted attempt at the comparator offset rows. On the schematics the 30 samples at tt
-give -17.9 to 16.2 mV (high) and -23.5 to 28.4 mV (low), mean and 3 sigma. Extracted they give
--20.2 to 45.8 mV and -46.5 to 15.8 mV against 40: the means move outward to 12.7 and -15.2 mV, and
-sigma grows from 5.7 and 8.7 to 11.0 and 10.4 mV. The old latch length (0.5u) with the 2u tail
-gave the same (sigma 10.2 and 9.7 mV), so the sizes are not the cause. comparator_timing at tt
-shows the nominal part: -2.1 and 2.1 mV on the schematics, -5.1 and 2.9 mV with only the
-comparator extracted, -13.1 and 13.1 mV with only sc_network extracted. Runs with parts of
-sc_network's extracted capacitance removed (copies outside the repository, comparator_timing at
-tt): every coupling between a summing node and another net removed, or only those to the other
-side and the other network, or those to VREFP, VCM, VDD and PD: no change; all capacitance to
-VSS on the summing nodes removed: -11.4 and 4.1 mV; every coupling between nets other than the
-supplies removed: -8.1 and 3.6 mV; the couplings of the estimator bottom-plate nets to other
-nets removed: -9.1 and 5.6 mV. The bottom plates of the A, u and R capacitors couple to each other
-by 2 to 16 fF along their tracks (BUHN to BRHN 16.0 fF, BRHP to BUHP 14.7 fF, BAHP to BULN
-9.3 fF). Holding the bottom plates on their sources until the comparator had decided (P1D falling
-3 ns after CLKC instead of with it) widened the trip points to -22.1 and 21.9 mV, so the charge
-that the bottom-plate switches inject as they open is not the cause. The offset is left where it
-stands and both rows are on signoff/pending: the drawing of the estimator section must separate
-the bottom-plate tracks, or the cause be found in the charge frozen when P2E opens the summing
-plates and the bottom plates on the same edge.
+The comparator offset rows, 30 samples at tt, mean and 3 sigma: -17.9 to 16.2 mV (high) and -23.5
+to 28.4 mV (low) on the schematics; -24.9 to 36.1 mV and -39.1 to 21.6 mV extracted, with the zero
+areas fixed (``signoff sim signoff/modulator.toml comparator --corner tt``). Both are met, the low
+one by 0.9 mV. Extracted, sigma is 10.2 and 10.1 mV against 5.7 and 8.7 on the schematics. The
+wiring of the estimator section adds about 55 fF to each summing node, about a quarter of the
+capacitance already there, so the comparator's own offset referred to the estimator input grows by
+about a quarter from that alone (an estimate from the capacitances); the rest of the rise is not
+explained yet. With the first merged netlists (zero areas not fixed) they read -20.2 to 45.8 and -46.5 to
+15.8 mV, and the old latch length (0.5u) with the 2u tail gave the same sigma, so the sizes are
+not the cause.
 
 Amplifier margin
 ----------------

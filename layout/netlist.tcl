@@ -101,10 +101,15 @@ proc extracted::merge_devices {lines} {
         set sides [expr {$one eq $two ? 2 : 1}]
         set index [dict get $first $key]
         set name [lindex $output $index]
-        set line [format "%s %s %s %s %s %s ad=%.5gp pd=%.5gu as=%.5gp ps=%.5gu w=%s l=%s m=%d pre_layout=0" \
+        set drain_area [expr {[dict get $area $one] / $count / $sides}]
+        set source_area [expr {[dict get $area $two] / $count / $sides}]
+        # The kit's model computes all four junction figures of a device from its width when as
+        # is zero, which would add area that Magic gave to another device on the same net, so a
+        # zero source area is written as 1e-30 m2.
+        set line [format "%s %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%s l=%s m=%d pre_layout=0" \
             $name $one $gate $two $bulk $model \
-            [expr {[dict get $area $one] / $count / $sides * 1e12}] [expr {[dict get $perimeter $one] / $count / $sides * 1e6}] \
-            [expr {[dict get $area $two] / $count / $sides * 1e12}] [expr {[dict get $perimeter $two] / $count / $sides * 1e6}] \
+            $drain_area [expr {[dict get $perimeter $one] / $count / $sides}] \
+            [expr {max($source_area, 1e-30)}] [expr {[dict get $perimeter $two] / $count / $sides}] \
             $width $length $count]
         lset output $index $line
     }

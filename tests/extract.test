@@ -56,7 +56,12 @@ test merge-2 {each net keeps the areas of its own side, divided by m} -body {
     # drain D: 4p from X1 and 0p from X2 (its source); source S: 1p and 3p
     lassign [regexp -all -inline {\S+} $line] name drain gate source
     list $drain $source [field $line ad] [field $line as] [field $line pd] [field $line ps]
-} -result {D S 2p 2p 5u 6u}
+} -result {D S 2e-12 2e-12 5e-06 6e-06}
+
+test merge-8 {a source side with no area of its own stays above the model's automatic areas} -body {
+    set line [lindex [extracted::merge_devices {{X1 D G S B sg13_lv_nmos ad=4p pd=10u as=0 ps=0 w=2u l=0.5u}}] 0]
+    list [field $line ad] [field $line as] [field $line ps]
+} -result {4e-12 1e-30 0}
 
 test merge-3 {fingers of unequal width stay apart} -body {
     set lines [lreplace $fingers 2 2 {X2 S G D B sg13_lv_nmos ad=3p pd=8u as=0p ps=0u w=1u l=0.5u}]
@@ -79,7 +84,7 @@ test merge-5 {a dummy with both ends on one net puts half the area on each side}
     }
     set line [lindex [extracted::merge_devices $lines] 0]
     list [field $line m] [field $line ad] [field $line as]
-} -result {2 2p 2p}
+} -result {2 2e-12 2e-12}
 
 test merge-6 {a device without its junction areas fails} -body {
     extracted::merge_devices {{X1 D G S B sg13_lv_pmos pd=1u as=1p ps=4u w=2u l=0.5u}}
