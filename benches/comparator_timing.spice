@@ -80,9 +80,9 @@ xwire_q q 0 cparasitic C=15f
 + v(xquant.q)=0 v(xquant.qb)={vdd} v(q)=0
 
 .control
-* direct Newton fails on the network, and spice3 gmin stepping takes a fifth of the iterations
-option noopiter
-option gminsteps=5
+* ngspice's own order of operating-point methods: with noopiter and 5 gmin steps, which took a
+* fifth of the iterations on the schematics, the extracted cells found no operating point at
+* ss_cold (gmin, source and transient stepping failed)
 save v(ehi) v(elo) v(q) v(clkc) v(p1db) i(vhigh) i(vlow)
 
 let half = 0
