@@ -1,8 +1,9 @@
 ota loop gain, common-mode loop gain, dc gain, integrating step settling and headroom
 
-* 1 TOhm from every node to ground (1 pA at 1 V): without it the operating point of the network
-* at ss_cold failed in gmin, source and transient stepping
-.options rshunt=1e12
+* 10 GOhm from every node to ground (0.1 nA at 1 V): without it the operating point of the network
+* at ss_cold failed in gmin, source and transient stepping, and with 1 TOhm that of the extracted
+* cells at ff_hot
+.options rshunt=1e10
 
 .param transient=0 headroom=0 vgp0=0 vgn0=0 cms0=0
 

@@ -694,7 +694,13 @@ repository: the tail at 2u gave 2.75 ns, at 4u 2.51 ns but a nominal trip error 
 8u/0.26u) raised the nominal trip error to 27 and 38 mV. The comparator now has a 2u/0.5u tail
 and 4u/0.26u latch NMOS. Extracted (first merged netlists), comparator_timing decided in 1.45,
 2.13, 2.31 and 1.19 ns at tt, ss_cold, ss_hot and ff_hot (all four corners in one ``signoff
-sim``), and its ss_cold operating point, which failed with the second drawing, was found.
+sim``), and its ss_cold operating point, which failed with the second drawing, was found. With
+the zero areas fixed (above), the operating point at ss_cold failed again, in gmin, source and
+transient stepping, and at the crossing of slow devices at 0 C with typical passives too. The
+bench had skipped direct Newton (noopiter) and taken five gmin steps, which saved iterations on
+the schematics; with ngspice's default order of methods it finds the operating point, and decides
+in 1.43, 2.11, 2.26 and 1.20 ns at tt, ss_cold, ss_hot and ff_hot on the final netlists (one
+``signoff sim`` of all four corners, 63 CPU-seconds at ss_cold).
 
 The faster latch made the comparator bench's transient stop with timestep too small in 2 of 30
 samples at reltol 1e-3, and in 1 of 30 extracted with chgtol 5e-14 and trtol 5 added. Each of
