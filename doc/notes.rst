@@ -481,6 +481,31 @@ The start-up bench met its row at the six crossings of process and passives, wit
 1% at the end of the ramp. The transmission gate's 51 kOhm at slow and cold devices is the worst
 switch resistance anywhere, and the settling rows include it.
 
+Crossings on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above is of the schematics. Once the whole circuit simulated the drawn cells extracted
+(design notes, Whole circuit on the extracted cells), the benches of those cells were run again at
+crossings, each with ``signoff sim crossings/crossings.toml BENCH --corner ...`` on the final
+netlists unless said otherwise:
+
+- comparator_timing at all ten crossings in one run: every run gave its figures and the decision
+  row was met everywhere, the slowest 2.31 ns at ss, 1.08 V, 100 C with bcs passives (2.11 ns at
+  ss, 0 C, typical passives; 1.17 to 1.68 ns at the fast and skewed crossings). The quantizer gave
+  no decision at 1 mV at any of them, as at the four sign-off corners.
+- ota at four crossings: at ss, 0 C with typical and with bcs passives and at ss, 100 C with
+  typical passives the bench ran through; at ff, 1.08 V, 100 C with bcs passives it found no
+  operating point (gmin, source and transient stepping failed) and stopped. With the earlier 1 TOhm
+  shunt and gmin stepping first, that crossing ran and ss, 0 C with typical passives found no
+  operating point. This miss stands on signoff/pending (crossing_ota_ff_hot_low). The ota was not
+  run extracted at ss, 100 C with bcs passives or at ff, 1.32 V, 100 C with wcs passives.
+- ``make crossings`` on the first merged netlists, stopped after 13 runs: the capacitor bench read
+  gain errors of -0.049 and -0.050% at ss, 0 C and ss, 100 C with typical passives; its other
+  crossings were not run extracted.
+
+The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
+stand.
+
 Drawn core
 ----------
 
@@ -673,13 +698,19 @@ The kit's model computes all four junction figures from the width when a device'
 zero, so such a device gets area that Magic already counted on another. In the first merged
 netlists this put 1.4 um2 more on one drain of the comparator's input pair than on the other, and
 the estimator trip points at tt read -16.1 and 12.9 mV in comparator_timing; signoff's own
-extraction, which passes the zeros on, read -7.9 and 3.4 mV. The script now writes a zero source
-area as 1e-30 m2, so every net carries the area that Magic found on it, and the trip points read
--9.4 and 6.1 mV (-2.1 and 2.1 on the schematics; -5.6 and 3.1 with only the comparator extracted,
--8.6 and 8.6 with only sc_network extracted). With this fix, the quantizer in that bench still
-gives no decision at 1 mV (it decides at 5 mV, in 1.37 ns), and it decides at 1 mV with only the
-comparator extracted; no row judges the quantizer's offset, which the loop shapes like its
-quantization error.
+extraction, which passes the zeros on, read -7.9 and 3.4 mV. A second version wrote a zero source
+area as 1e-30 m2, so that every net carried the area that Magic found on it: the trip points read
+-9.4 and 6.1 mV and the comparator offset rows were met (below), but in the whole CI run on it
+(a clean clone of commit 48e54a8, stopped by hand) the conversion at ss_cold found no operating
+point (singular matrix at the inner node of a series pair in the quantizer's output latch and at a
+reference plate) and run b at ss_hot stopped at 2.5 us. Magic finds no area at all on the inner
+node of a series pair in a standard cell, so with 1e-30 that node had no junction and no DC path
+while both devices were off. The script now shares the area and perimeter that Magic finds on
+each net equally among all the channel ends on it, and an end on a net with no area takes half of
+the kit model's inner diffusion (width times 0.19 um). With this, comparator_timing reads trip
+points of -5.1 and 1.9 mV at tt and decides in 1.44, 2.11, 2.29 and 1.18 ns at tt, ss_cold,
+ss_hot and ff_hot, and the conversions at ss_cold and ss_hot found their operating points (one
+``signoff sim`` each, in the branch before it was merged).
 
 A conversion at tt on the first merged netlists (before that fix) read 0.24945 V in both runs
 (-0.092% of FS), a swing of 0.327 V, 635 uA active, 0.18 uA powered down and a wake-up of
@@ -709,9 +740,11 @@ reltol 5e-4 with the two tolerances, and with them all 30 samples ran, on the sc
 extracted.
 
 The comparator offset rows, 30 samples at tt, mean and 3 sigma: -17.9 to 16.2 mV (high) and -23.5
-to 28.4 mV (low) on the schematics; -24.9 to 36.1 mV and -39.1 to 21.6 mV extracted, with the zero
-areas fixed (``signoff sim signoff/modulator.toml comparator --corner tt``). Both are met, the low
-one by 0.9 mV. Extracted, sigma is 10.2 and 10.1 mV against 5.7 and 8.7 on the schematics. The
+to 28.4 mV (low) on the schematics; -24.9 to 36.1 mV and -39.1 to 21.6 mV extracted with the
+second version of the netlists (zero areas written as 1e-30 m2; ``signoff sim
+signoff/modulator.toml comparator --corner tt``). Both were met, the low one by 0.9 mV. The 30
+samples were not run on the final netlists in this session; their nominal trip points are 4 mV
+closer to the schematic's. Extracted, sigma is 10.2 and 10.1 mV against 5.7 and 8.7 on the schematics. The
 wiring of the estimator section adds about 55 fF to each summing node, about a quarter of the
 capacitance already there, so the comparator's own offset referred to the estimator input grows by
 about a quarter from that alone (an estimate from the capacitances); the rest of the rise is not

@@ -52,10 +52,17 @@ proc extracted::spice_number {text} {
 }
 
 # MOS lines merged by model, gate, bulk, width, length and the two channel nets in either order;
-# the group's first device keeps its place and name, the others go, and lines of other kinds stay
+# the group's first device keeps its place and name, the others go, and lines of other kinds stay.
+# Magic gives a shared diffusion's whole area to one device on it and zero to the others. The kit's
+# model computes all four junction figures from the width when as is zero, which adds area that
+# Magic gave to another device, and a channel end with no junction at all can leave a node with no
+# DC path in the operating point. Magic's figures for a net do not follow the device type either:
+# one latch output's n-diffusion area came with a p-device. So the area and perimeter that Magic
+# finds on each net are shared out equally among all the channel ends on it.
 proc extracted::merge_devices {lines} {
     set groups [dict create]
     set first [dict create]
+    set shared [dict create]
     set output {}
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
@@ -86,31 +93,38 @@ proc extracted::merge_devices {lines} {
         }
         set group [dict get $groups $key]
         dict incr group count
-        foreach net [list $drain $source] area [list ad as] perimeter [list pd ps] {
-            dict set group area $net [expr {[dict_value [dict get $group area] $net] + [spice_number [dict get $values $area]]}]
-            dict set group perimeter $net [expr {[dict_value [dict get $group perimeter] $net] + [spice_number [dict get $values $perimeter]]}]
-        }
         dict set groups $key $group
+        foreach net [list $drain $source] area [list ad as] perimeter [list pd ps] {
+            set end $net
+            if {![dict exists $shared $end]} {
+                dict set shared $end [list 0 0.0 0.0]
+            }
+            lassign [dict get $shared $end] ends total_area total_perimeter
+            dict set shared $end [list [expr {$ends + 1}] \
+                [expr {$total_area + [spice_number [dict get $values $area]]}] \
+                [expr {$total_perimeter + [spice_number [dict get $values $perimeter]]}]]
+        }
     }
     dict for {key group} $groups {
         lassign $key model gate bulk width length one two
         set count [dict get $group count]
-        set area [dict get $group area]
-        set perimeter [dict get $group perimeter]
-        # a device with both channel ends on one net has that net's area on both sides
-        set sides [expr {$one eq $two ? 2 : 1}]
         set index [dict get $first $key]
         set name [lindex $output $index]
-        set drain_area [expr {[dict get $area $one] / $count / $sides}]
-        set source_area [expr {[dict get $area $two] / $count / $sides}]
-        # The kit's model computes all four junction figures of a device from its width when as
-        # is zero, which would add area that Magic gave to another device on the same net, so a
-        # zero source area is written as 1e-30 m2.
+        lassign [dict get $shared $one] ends drain_area drain_perimeter
+        set drain_area [expr {$drain_area / $ends}]
+        set drain_perimeter [expr {$drain_perimeter / $ends}]
+        lassign [dict get $shared $two] ends source_area source_perimeter
+        set source_area [expr {$source_area / $ends}]
+        set source_perimeter [expr {$source_perimeter / $ends}]
+        # Magic finds no area on the inner node of a series pair in a standard cell; such an end
+        # takes the kit model's inner diffusion, half of width times 0.38 um, so that the node
+        # keeps a junction
+        set inner [expr {[spice_number $width] * 0.19e-6}]
+        if {$drain_area == 0} {set drain_area $inner}
+        if {$source_area == 0} {set source_area $inner}
         set line [format "%s %s %s %s %s %s ad=%.5g pd=%.5g as=%.5g ps=%.5g w=%s l=%s m=%d pre_layout=0" \
-            $name $one $gate $two $bulk $model \
-            $drain_area [expr {[dict get $perimeter $one] / $count / $sides}] \
-            [expr {max($source_area, 1e-30)}] [expr {[dict get $perimeter $two] / $count / $sides}] \
-            $width $length $count]
+            $name $one $gate $two $bulk $model $drain_area $drain_perimeter \
+            $source_area $source_perimeter $width $length $count]
         lset output $index $line
     }
     return $output

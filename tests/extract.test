@@ -58,10 +58,10 @@ test merge-2 {each net keeps the areas of its own side, divided by m} -body {
     list $drain $source [field $line ad] [field $line as] [field $line pd] [field $line ps]
 } -result {D S 2e-12 2e-12 5e-06 6e-06}
 
-test merge-8 {a source side with no area of its own stays above the model's automatic areas} -body {
+test merge-8 {a net with no area takes the model's inner diffusion, never zero} -body {
     set line [lindex [extracted::merge_devices {{X1 D G S B sg13_lv_nmos ad=4p pd=10u as=0 ps=0 w=2u l=0.5u}}] 0]
     list [field $line ad] [field $line as] [field $line ps]
-} -result {4e-12 1e-30 0}
+} -result {4e-12 3.8e-13 0}
 
 test merge-3 {fingers of unequal width stay apart} -body {
     set lines [lreplace $fingers 2 2 {X2 S G D B sg13_lv_nmos ad=3p pd=8u as=0p ps=0u w=1u l=0.5u}]
@@ -85,6 +85,17 @@ test merge-5 {a dummy with both ends on one net puts half the area on each side}
     set line [lindex [extracted::merge_devices $lines] 0]
     list [field $line m] [field $line ad] [field $line as]
 } -result {2 2e-12 2e-12}
+
+test merge-9 {area that Magic gave to one device is shared with the others on the net} -body {
+    set lines {
+        {X1 D G1 N VSS sg13_lv_nmos ad=1p pd=4u as=5p ps=6u w=1u l=0.13u}
+        {X2 N G2 S VSS sg13_lv_nmos ad=0 pd=0 as=1p ps=4u w=1u l=0.13u}
+        {X3 N G3 VDD VDD sg13_lv_pmos ad=1p pd=6u as=1p ps=4u w=1u l=0.13u}
+    }
+    set merged [extracted::merge_devices $lines]
+    list [field [lindex $merged 0] as] [field [lindex $merged 1] ad] [field [lindex $merged 2] ad] \
+        [field [lindex $merged 2] pd]
+} -result {2e-12 2e-12 2e-12 4e-06}
 
 test merge-6 {a device without its junction areas fails} -body {
     extracted::merge_devices {{X1 D G S B sg13_lv_pmos pd=1u as=1p ps=4u w=2u l=0.5u}}

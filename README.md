@@ -29,7 +29,12 @@ feedback goes to the digital integrators only. A sinc2 decimator by 64 gives one
 
 ## Results
 
-The figures come from one run of `.ci/run` on 2026-12-21 in a clean clone of commit 1c6dbae with an
+Since commit 9f59a83 every row of `signoff/modulator.toml` simulates the drawn ota, sc_network and
+comparator extracted by layout/extract.tcl (design notes, Whole circuit on the extracted cells).
+No whole run of `.ci/run` on those netlists has finished yet, so the table below still holds the
+schematic figures of the last whole run, and the extracted figures read so far follow it.
+
+The table's figures come from one run of `.ci/run` on 2026-12-21 in a clean clone of commit 1c6dbae with an
 empty HOME, which ran `signoff run` on both configurations: SIGNOFF OPEN for
 `signoff/modulator.toml`, whose only open rows are those of the model, the logic bench and the flow,
 and SIGNOFF PASS for `signoff/stage.toml`. Rows marked "schematic" simulate the xschem netlists with
@@ -63,6 +68,17 @@ The mismatch rows ran 30 fixed-seed samples at tt.
 | in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | schematic | 483 | 343 | 397 | 638 |
 | model agreement, model SQNDR, logic bench, reset test, flow | | | pending: not built yet | | | |
 
+Extracted, with the netlists of layout/extract.tcl, in single `signoff sim signoff/modulator.toml
+BENCH --corner tt,ss_cold,ss_hot,ff_hot` runs on the final netlists before the merge (tt, ss_cold,
+ss_hot, ff_hot): the estimator decision at 1 mV takes 1.44, 2.11, 2.29 and 1.18 ns (limit 3), with
+trip points of -5.1 and 1.9 mV at tt; the OTA with the extracted array reads a DC gain of 63.3
+dB or more, a phase margin of 77.5 degrees or more, a CMFB phase margin of 78.3 degrees or more,
+and settles in 27.2 ns at tt and 35.7 ns at ss_hot (limit 40). The conversion on these netlists
+has run whole only in the CI run that this commit starts; on the first merged netlists it read
+-0.092, -0.090, -0.076 to -0.090 and -0.120% of FS (limit 0.5) at tt, ss_cold, ss_hot and
+ff_hot.
+
+The paragraph below describes the state before these netlists.
 Only the OTA's settling is judged on the extracted cells (`signoff/stage.toml`); the extracted gain
 and phase margin are printed by the same runs. The other rows still simulate the schematics,
 because on the extracted cells the estimator comparator decides in 3.13 ns at ss_hot, after a
