@@ -87,7 +87,7 @@ proc extracted::merge_devices {lines} {
         set ends [lsort [list $drain $source]]
         set key [list $model $gate $bulk [dict get $values w] [dict get $values l] {*}$ends]
         if {![dict exists $groups $key]} {
-            dict set groups $key [dict create count 0 area {} perimeter {}]
+            dict set groups $key [dict create count 0]
             dict set first $key [llength $output]
             lappend output $name
         }
@@ -95,12 +95,11 @@ proc extracted::merge_devices {lines} {
         dict incr group count
         dict set groups $key $group
         foreach net [list $drain $source] area [list ad as] perimeter [list pd ps] {
-            set end $net
-            if {![dict exists $shared $end]} {
-                dict set shared $end [list 0 0.0 0.0]
+            if {![dict exists $shared $net]} {
+                dict set shared $net [list 0 0.0 0.0]
             }
-            lassign [dict get $shared $end] ends total_area total_perimeter
-            dict set shared $end [list [expr {$ends + 1}] \
+            lassign [dict get $shared $net] ends total_area total_perimeter
+            dict set shared $net [list [expr {$ends + 1}] \
                 [expr {$total_area + [spice_number [dict get $values $area]]}] \
                 [expr {$total_perimeter + [spice_number [dict get $values $perimeter]]}]]
         }
@@ -167,11 +166,4 @@ proc extracted::join_floating {lines} {
         lappend output $line
     }
     return $output
-}
-
-proc extracted::dict_value {dictionary key} {
-    if {[dict exists $dictionary $key]} {
-        return [dict get $dictionary $key]
-    }
-    return 0
 }
