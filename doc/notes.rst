@@ -743,8 +743,9 @@ The comparator offset rows, 30 samples at tt, mean and 3 sigma: -17.9 to 16.2 mV
 to 28.4 mV (low) on the schematics; -24.9 to 36.1 mV and -39.1 to 21.6 mV extracted with the
 second version of the netlists (zero areas written as 1e-30 m2; ``signoff sim
 signoff/modulator.toml comparator --corner tt``). Both were met, the low one by 0.9 mV. The 30
-samples were not run on the final netlists in this session; their nominal trip points are 4 mV
-closer to the schematic's. Extracted, sigma is 10.2 and 10.1 mV against 5.7 and 8.7 on the schematics. The
+samples on the final netlists, in the CI run of a clean clone of commit f62ded7 (mean and 3 sigma
+computed from its 30 sample logs with the sample sigma, before that run had finished), read -29.2
+to 31.7 mV (high; mean 1.2, sigma 10.2) and -34.2 to 25.7 mV (low; mean -4.3, sigma 10.0). Extracted, sigma is 10.2 and 10.1 mV against 5.7 and 8.7 on the schematics. The
 wiring of the estimator section adds about 55 fF to each summing node, about a quarter of the
 capacitance already there, so the comparator's own offset referred to the estimator input grows by
 about a quarter from that alone (an estimate from the capacitances); the rest of the rise is not
