@@ -3,7 +3,8 @@
 # length, become one instance with m, so that a whole-circuit run evaluates one model instance
 # where the layout has up to 56 fingers. Magic's own merge gives the merged device the first
 # finger's junction areas times m, which put four times the latch drain area on the comparator, so
-# the merge here adds each finger's areas to the net it lies on and divides by m.
+# the merge here (layout/netlist.tcl) sums the areas that Magic finds on each net and shares them
+# equally among the channel ends on that net.
 # signoff matches this netlist to the schematic before it simulates it.
 # usage: magic -dnull -noconsole -rcfile MAGICRC layout/extract.tcl, from the project's root
 
