@@ -590,6 +590,10 @@ proc place_resistor {instance device width length ends x} {
     set name [string map {. p} ${device}_w${width}_l${length}]
     if {[cellname list exists $name] eq "0"} {
         set ::env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+        # the kit's pcell library writes a fixed file name in the temporary folder, so builds
+        # that run at once (the planted faults) get a folder each
+        file mkdir pcell_tmp
+        set ::env(TMPDIR) [file normalize pcell_tmp]
         exec klayout -zz -r $root/layout/pcell.py -rd device=$device -rd name=$name \
             -rd "params=w=${width}u l=${length}u b=0" -rd angle=90 -rd out=$name.gds
         gds read $name.gds

@@ -229,8 +229,9 @@ proc modulator_bench::options {} {
     # set most of the steps at the phase edges. At 1e-13 C the comparators and the clock
     # generator's delay nodes at ss_cold were taken on 0.2 ns steps, and conversion runs stopped
     # there with timestep too small. A truncation tolerance of 5 instead of 7 keeps those steps
-    # short.
-    return ".options method=gear reltol=1e-3 chgtol=5e-14 trtol=5 klu"
+    # short. At reltol 1e-3, run b at ss_cold on the extracted cells stopped the same way 160 ns
+    # after the wake-up.
+    return ".options method=gear reltol=5e-4 chgtol=5e-14 trtol=5 klu"
 }
 
 # A whole deck: the signoff header and netlist, the project's netlists, the kit cells that
