@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
+.PHONY: all setup cells rtl model transfer test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
 
-all: cells rtl layout extracted
+all: cells rtl model layout extracted
 
 cells: $(NETLISTS)
 
@@ -47,6 +47,19 @@ rtl: build/rtl/digital_path.vvp
 build/rtl/digital_path.vvp: $(patsubst %,rtl/%.sv,$(RTL))
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cosim_top -o $@ $^
+
+# the real-number model around the digital path, in Verilator
+MODEL := analog_stage modulator_model model_run
+MODEL_SOURCES := $(patsubst %,rtl/%.sv,digital_path sequencer scale digital_integrator sinc2) \
+  $(patsubst %,model/%.sv,$(MODEL))
+
+model: build/model/model_run
+
+build/model/model_run: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary -j 2 -O3 --timing -Wno-DECLFILENAME --top-module model_run \
+	  -Mdir build/model/obj -o ../model_run $(MODEL_SOURCES) >build/model/verilator.log 2>&1 || \
+	  { tail -20 build/model/verilator.log; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst %,build/layout/%.gds,ota sc_network comparator bias)
