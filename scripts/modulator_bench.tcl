@@ -365,3 +365,45 @@ proc modulator_bench::window {times values from to} {
     }
     return $inside
 }
+
+# A plain deck of the project with the signoff header and netlist in place of its title line
+proc modulator_bench::plain_deck {path} {
+    variable root
+    set path [file join $root $path]
+    if {![file isfile $path]} {
+        fail "missing $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set newline [string first \n $text]
+    set deck "[string range $text 0 $newline]\n"
+    append deck ".include [environment SIGNOFF_HEADER]\n"
+    append deck ".include [environment SIGNOFF_NETLIST]\n"
+    append deck [string range $text [expr {$newline + 1}] end]
+    return $deck
+}
+
+# figures printed as "name = number" in a run's log, each exactly once; any other is a failure
+proc modulator_bench::figures {run names} {
+    set log [file join [environment SIGNOFF_DIR] $run $run.log]
+    if {![file isfile $log]} {
+        fail "missing $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
+        if {[llength $found] != 2} {
+            fail "$run: [expr {[llength $found] / 2}] lines of $name in $log, expected one"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            fail "$run: $name is not a number: \"$value\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
