@@ -28,6 +28,10 @@ conversion-zero: setup all
 conversion-negative: setup all
 	INPUT_V=-0.25 signoff sim signoff/modulator.toml conversion --corner tt
 
+# the model's DC transfer with calibrated pins and with the pins at one, outside CI
+transfer: setup all
+	TRANSFER=$(CURDIR)/build/model/transfer_tt.dat signoff sim signoff/modulator.toml model --corner tt
+
 # each block's shortest bench at the crossing corners, outside CI
 crossings: setup all
 	tclsh scripts/crossings.tcl
