@@ -10,7 +10,10 @@ set ota [modulator_bench::figures ota {gain_db output_swing_v}]
 set capacitor [capacitor::measure capacitor]
 puts stderr [format "ota: gain %.2f dB, output range %.4f V" \
     [dict get $ota gain_db] [dict get $ota output_swing_v]]
-capacitor::report $capacitor stderr
+puts stderr [format "capacitor: input gain %.5f, corrections %.5f and %.5f V, leak %.6f, offset %.4f mV" \
+    {*}[lmap name {input_gain correction_high_v correction_low_v leak offset_mv} {
+        dict get $capacitor $name
+    }]]
 
 if {[catch {
     set folder [file join [modulator_bench::environment SIGNOFF_DIR] model]
@@ -40,5 +43,5 @@ puts [format "sqndr_uncalibrated_db = %.2f" [lindex $before 0]]
 foreach name {alpha_d1 beta_d1 alpha_d2 beta_d2} {
     puts [format "%s_code = %d" $name [dict get $pins $name]]
 }
-puts [format "gain_error_pct = %.4f" $gain_error]
+puts [format "calibrated_gain_error_pct = %.4f" $gain_error]
 puts [format "model_swing_v = %.4f" [expr {max([lindex $after 2], [lindex $after 3])}]]

@@ -161,14 +161,14 @@ xwire_vcmi vcmi 0 cparasitic C=30f
 }
 
 # the bench's figures, as benches/capacitor.tcl prints them
-proc capacitor::report {figures {channel stdout}} {
+proc capacitor::report {figures} {
     dict with figures {}
     puts stderr [format "held outputs from %.4f to %.4f V, residual %.3f mV" \
         $held_low_v $held_high_v $residual_mv]
-    puts $channel [format "input_gain = %.5f" $input_gain]
-    puts $channel [format "correction_high_v = %.5f" $correction_high_v]
-    puts $channel [format "correction_low_v = %.5f" $correction_low_v]
-    puts $channel [format "leak = %.6f" $leak]
-    puts $channel [format "offset_mv = %.4f" $offset_mv]
-    puts $channel [format "gain_error_pct = %.4f" $gain_error_pct]
+    puts [format "input_gain = %.5f" $input_gain]
+    puts [format "correction_high_v = %.5f" $correction_high_v]
+    puts [format "correction_low_v = %.5f" $correction_low_v]
+    puts [format "leak = %.6f" $leak]
+    puts [format "offset_mv = %.4f" $offset_mv]
+    puts [format "gain_error_pct = %.4f" $gain_error_pct]
 }
