@@ -899,3 +899,107 @@ after its start (47.8 ns in the ota bench), which fails the row, so the fault is
 at tt on a patched copy: 47.8 ns and 59.1 dB). A second fault, the second cascode's gate taken from
 the first side's gain booster, lowers the DC gain to 46.6 dB at tt and is aimed at the gain row.
 
+
+Real-number model
+-----------------
+
+The model (model/analog_stage.sv, model/modulator_model.sv) is two instances of one analog stage,
+a quantizer and the digital path RTL as it is, run by Verilator (``make model`` builds
+build/model/model_run). A stage follows the stage equations in LSB (0.15 V differential):
+A[n+1] = a·A[n] + b·g·u[n] − c·e[n] + offset, where c is the charge of a high or of a low
+correction, and the estimator sets e from P = A + g·u against ±2 LSB plus its own offset. Stage 2
+takes A1 as u. The quantizer is q = A2 > offset. Thermal noise is not modelled.
+
+The model bench (``signoff sim signoff/modulator.toml model --corner CORNER``) first simulates the
+ota deck and the capacitor bench's circuit at its corner. Its parameters are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - leak a
+     - capacitor bench, leak
+   * - input charge gain b·g
+     - capacitor bench, input_gain
+   * - high and low correction
+     - capacitor bench, correction_high_v and correction_low_v over 0.15 V
+   * - offset
+     - capacitor bench, offset_mv times input_gain
+   * - estimator and quantizer offsets
+     - the specification's 40 mV comparator bound, the high estimator late and the low one early
+   * - output limit of both integrators
+     - ota bench, output_swing_v (differential output where the gain has fallen 3 dB)
+
+Stage 2 is the same cell and takes the figures of stage 1. The estimator weights u by the nominal
+7/8. An integrator output that would pass the limit is held at it, as the OTA would clip, and the
+run counts such cycles. With the comparators at 40 mV the integrators peak at 0.341 V, inside the
+OTA's 0.53 V range at tt, so the limit never acts in the bench.
+
+The matched pins are αd = a and βd = c/4, the mean of both corrections. Before calibration each of
+ALPHA_D1, BETA_D1, ALPHA_D2 and BETA_D2 is 2% from its match. The signs were chosen once, by the
+SQNDR of a 0.5 V sine (16,384 samples, bin 25) in all 16 sign combinations, with a = 0.9987, b·g =
+0.876 and corrections of 0.601 V. αd1 decides it: every combination gave 56.2 to 56.6 dB, and the
+sign of βd2 moved nothing. A high αd lies above the legal range (αd ≤ 1), so both αd are taken
+low, and all four low gave the lowest figure (56.16 dB).
+
+The calibration follows the steepest-descent search of "Hybrid ΣΔ Modulators With Adaptive
+Calibration", section III-B. The input is a 0.6 V impulse every eighth cycle, whose harmonics all
+fall on nulls of the sinc2 filter. The in-band noise power is the variance of 1,024 sinc2 results
+after the first two (the paper's equation 13). The search works on its logarithm in pin codes.
+Central differences of 8 codes give the gradient, and αd1 moves an eighth as far as the other pins
+for the same slope. A step that lowers the noise is taken and the next grows by half, and one
+that does not is halved. The search starts with a step of 256 codes, keeps every pin in its legal
+range, and stops after 200 noise estimates or below a step of one code. GAMMA_D stays 0x7000.
+
+The peak SQNDR at OSR 64 is the best of a sine at -20, -12, -6, -4, -3, -2, -1.5, -1, -0.5 and 0
+dB of the 0.6 V full scale, bin 101 of 65,536 samples after 1,024 cycles, Hann window. The signal
+is the tone's bin and one either side, and the noise is every other bin from 2 to N/128. The sweep
+stops at full scale, where the calibrated figure is still rising by about 0.5 dB a dB. The DC gain
+error with the calibrated pins is the slope between the mean results at -0.25 and +0.25 V.
+
+The model runs 1,000,000 cycles in 2.0 CPU seconds with its word written every cycle. The model
+part of the bench (both sweeps, the calibration and the gain) took 62 CPU seconds with the tt
+figures, and the whole bench 564 CPU seconds at tt (/usr/bin/time), most of it the capacitor
+bench's circuit (361 s) and the ota deck.
+
+Calibration attempts
+~~~~~~~~~~~~~~~~~~~~
+
+The first search took the gradient from one-sided steps of 8 codes and moved every pin alike. It
+found αd1 within two codes but left βd1 and αd2 near their 2% errors, and a 0.5 V sine then read
+80 dB against 85 dB with matched pins. The noise is about a thousand times as steep in αd1 as in
+the others, so a one-sided step at the optimum reads that curvature as a slope, and the
+normalised direction pointed along αd1 alone. Central differences fixed the first and did not
+move βd1. Scaling the αd1 step by 1/8 moved βd1 and αd2 to within 0.2% of their matches, and the
+same sine then read 85.0 dB.
+
+The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
+about 0.95. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
+was left as it is.
+
+Model results
+~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/modulator.toml model --corner CORNER``, one corner at a time, on the
+extracted ota, sc_network and comparator and the schematic bias and clockgen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - peak SQNDR after calibration (dB)
+     - 86.65
+   * - SQNDR before calibration, pins 2% low (dB)
+     - 58.53
+   * - ALPHA_D1, BETA_D1, ALPHA_D2, BETA_D2 after calibration
+     - 32711, 32691, 32583, 31245
+   * - matched ALPHA_D1 and BETA_D1
+     - 32714, 32822
+   * - DC gain error with calibrated pins (%)
+     - -0.427
+   * - noise estimates of the search
+     - 206
+   * - CPU seconds of the bench
+     - 564

@@ -335,7 +335,9 @@ proc modulator_bench::simulate {runs} {
                 lappend counts "$label [expr {round($value)}]"
             }
         }
-        puts stderr "$name: [join $counts {, }]"
+        if {[llength $counts]} {
+            puts stderr "$name: [join $counts {, }]"
+        }
     }
     if {[llength $failures]} {
         fail [join $failures \n]

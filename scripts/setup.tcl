@@ -1,6 +1,6 @@
 # tools that the build, the benches and the tests call
 set missing {}
-foreach tool {xschem ngspice iverilog magic klayout signoff patch} {
+foreach tool {xschem ngspice iverilog verilator magic klayout signoff patch} {
     if {[auto_execok $tool] eq ""} {
         lappend missing $tool
     }

@@ -66,7 +66,7 @@ The mismatch rows ran 30 fixed-seed samples at tt.
 | high estimator comparator offset, mean and 3 sigma (mV) | ±40 | schematic | -13.5 to 12.5 | | | |
 | low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | schematic | -20.2 to 24.4 | | | |
 | in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | schematic | 483 | 343 | 397 | 638 |
-| model agreement, model SQNDR, logic bench, reset test, flow | | | pending: not built yet | | | |
+| model agreement, logic bench, reset test, flow | | | pending: not built yet | | | |
 
 Extracted, with the netlists of layout/extract.tcl, in single `signoff sim signoff/modulator.toml
 BENCH --corner tt,ss_cold,ss_hot,ff_hot` runs on the final netlists before the merge (tt, ss_cold,
@@ -117,6 +117,22 @@ same clone (design notes, Simulation time):
 | comparator | 41.7 x 55.0 | 33 |
 | bias | 134.8 x 138.7 | 32 |
 
+### Model
+
+The model bench simulates the ota deck and the capacitor bench's circuit at its corner, builds the
+real-number model of both stages from their figures, and runs it with the digital path RTL
+(design notes, Real-number model). The pins start 2% below their matched values, and a
+steepest-descent search on the in-band noise of an impulse train calibrates them. Thermal noise is
+excluded. Figures from `signoff sim signoff/modulator.toml model --corner CORNER`, one corner at a
+time, on the extracted ota, sc_network and comparator:
+
+| Figure | Limit | tt |
+|---|---|---|
+| peak SQNDR at OSR 64 after calibration (dB), at full scale | 72 min (78 stretch) | 86.65 |
+| SQNDR before calibration (dB) | | 58.53 |
+| DC gain error with the calibrated pins (%) | | -0.427 |
+| CPU seconds of the bench | | 564 |
+
 ## Ports
 
 | Port | Direction | Use |
@@ -137,7 +153,7 @@ same clone (design notes, Simulation time):
 ## Building and testing
 
 The project needs the tools of the `chip` machine: ngspice 45 with d_cosim, xschem, Icarus
-Verilog, Magic, KLayout, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+Verilog, Verilator 5 with a C++ compiler, Magic, KLayout, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command of this machine. `signoff` judges every figure against the specification's
 limits; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands on `signoff/pending`.
@@ -154,6 +170,7 @@ signoff's own extraction and judges the OTA's settling on them.
 | `make` | netlists the cells, compiles the digital path, draws the layout and extracts the drawn cells for simulation |
 | `make test` | what CI runs: the Tcl measurement tests, then `signoff run` on each configuration, then the pending list |
 | `make conversion` | the conversion bench at the typical corner |
+| `make transfer` | the model bench at the typical corner, which also writes the model's DC transfer from -0.66 to +0.66 V with the calibrated pins and with the pins at one (ALPHA_D and BETA_D 0x8000, GAMMA_D 0x7000) into build/model/transfer_tt.dat, outside CI |
 | `make conversion-zero`, `make conversion-negative` | the same at 0 V and -0.25 V, outside CI |
 | `make crossings` | each block's shortest bench at ten crossing corners, outside CI, into build/crossings/results.txt |
 | `make tolerance` | the conversion at ss_cold with the sign-off deck options and with reltol 1e-4, outside CI |
@@ -167,6 +184,7 @@ signoff's own extraction and judges the OTA's settling on them.
 | netlist/ | hand-written SPICE of the levels above: stage and modulator |
 | layout/ | the Magic script that draws ota, sc_network, comparator and bias, and its helpers |
 | rtl/ | the digital path in SystemVerilog and its d_cosim wrapper |
+| model/ | the real-number model of both analog stages around the digital path, for Verilator |
 | benches/ | ngspice decks and the Tcl command benches |
 | scripts/ | Tcl measurements used by the benches, set-up, test and crossing scripts |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
