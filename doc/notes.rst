@@ -958,6 +958,10 @@ is the tone's bin and one either side, and the noise is every other bin from 2 t
 stops at full scale, where the calibrated figure is still rising by about 0.5 dB a dB. The DC gain
 error with the calibrated pins is the slope between the mean results at -0.25 and +0.25 V.
 
+``model::dc_result`` in scripts/model.tcl runs the model at one DC input with given parameters and
+pins and returns its first sinc2 result in volts, for a comparison with the transistors at the
+same corner.
+
 The model runs 1,000,000 cycles in 2.0 CPU seconds with its word written every cycle. The model
 part of the bench (both sweeps, the calibration and the gain) took 62 CPU seconds with the tt
 figures, and the whole bench 564 CPU seconds at tt (/usr/bin/time), most of it the capacitor
@@ -989,17 +993,67 @@ extracted ota, sc_network and comparator and the schematic bias and clockgen.
 
    * - Figure
      - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
    * - peak SQNDR after calibration (dB)
      - 86.65
+     - 83.74
+     - 87.04
+     - 85.12
+   * - amplitude of the peak (V)
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.566
    * - SQNDR before calibration, pins 2% low (dB)
      - 58.53
-   * - ALPHA_D1, BETA_D1, ALPHA_D2, BETA_D2 after calibration
-     - 32711, 32691, 32583, 31245
-   * - matched ALPHA_D1 and BETA_D1
+     - 58.60
+     - 58.13
+     - 57.96
+   * - ALPHA_D1, BETA_D1 after calibration
+     - 32711, 32691
+     - 32730, 32476
+     - 32699, 32692
+     - 32702, 32705
+   * - ALPHA_D2, BETA_D2 after calibration
+     - 32583, 31245
+     - 32448, 30805
+     - 32556, 31422
+     - 32149, 31200
+   * - matched ALPHA_D and BETA_D
      - 32714, 32822
+     - 32709, 32812
+     - 32696, 32785
+     - 32704, 32812
    * - DC gain error with calibrated pins (%)
      - -0.427
+     - -0.318
+     - -0.523
+     - -0.479
+   * - integrator peak in the model (V)
+     - 0.341
+     - 0.341
+     - 0.341
+     - 0.341
+   * - OTA output range, the model's limit (V)
+     - 0.533
+     - 0.453
+     - 0.370
+     - 0.502
    * - noise estimates of the search
      - 206
+     - 180
+     - 200
+     - 171
    * - CPU seconds of the bench
      - 564
+     - 547
+     - 499
+     - 581
+
+The OTA's differential output range at ss_hot, where its gain has fallen 3 dB, is 0.37 V. The
+model's integrators stay below 0.341 V, so its limit never acts, but the specification allows the
+transistor integrators 0.45 V, and the estimator budget spends that margin on comparator offset
+and the phi2 kick. At ss_hot an integrator that reaches 0.4 V is therefore in the OTA's compressed
+range, which the model leaves out below its limit.

@@ -240,7 +240,8 @@ proc model::peak_sqndr {folder parameters pins} {
     foreach level $amplitudes_db {
         set amplitude [expr {0.6 * 10 ** ($level / 20.0)}]
         lassign [sqndr $folder $parameters $pins $amplitude] db printed
-        puts stderr [format "  %5.1f dBFS (%.4f V): %.2f dB" $level $amplitude $db]
+        puts stderr [format "  %5.1f dBFS (%.4f V): %.2f dB, %d cycles at the OTA's limit" \
+            $level $amplitude $db [dict get $printed clipped_cycles]]
         set peak1 [expr {max($peak1, [dict get $printed peak_a1_v])}]
         set peak2 [expr {max($peak2, [dict get $printed peak_a2_v])}]
         lappend amplitudes $amplitude

@@ -126,12 +126,12 @@ steepest-descent search on the in-band noise of an impulse train calibrates them
 excluded. Figures from `signoff sim signoff/modulator.toml model --corner CORNER`, one corner at a
 time, on the extracted ota, sc_network and comparator:
 
-| Figure | Limit | tt |
-|---|---|---|
-| peak SQNDR at OSR 64 after calibration (dB), at full scale | 72 min (78 stretch) | 86.65 |
-| SQNDR before calibration (dB) | | 58.53 |
-| DC gain error with the calibrated pins (%) | | -0.427 |
-| CPU seconds of the bench | | 564 |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 86.65 | 83.74 | 87.04 | 85.12 |
+| SQNDR before calibration (dB) | | 58.53 | 58.60 | 58.13 | 57.96 |
+| DC gain error with the calibrated pins (%) | | -0.427 | -0.318 | -0.523 | -0.479 |
+| CPU seconds of the bench | | 564 | 547 | 499 | 581 |
 
 ## Ports
 
