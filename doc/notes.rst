@@ -962,7 +962,9 @@ error with the calibrated pins is the slope between the mean results at -0.25 an
 pins and returns its first sinc2 result in volts, for a comparison with the transistors at the
 same corner.
 
-The model runs 1,000,000 cycles in 2.0 CPU seconds with its word written every cycle. The model
+The model runs about 550,000 cycles a CPU second with its word written every cycle (1.80 s for
+``build/model/model_run +stimulus=sine +amplitude_v=0.5 +bin=101 +length=1000000 +record=y
++skip=1024``, 1,001,024 cycles). The model
 part of the bench (both sweeps, the calibration and the gain) took 62 CPU seconds with the tt
 figures, and the whole bench 564 CPU seconds at tt (/usr/bin/time), most of it the capacitor
 bench's circuit (361 s) and the ota deck.
@@ -981,6 +983,18 @@ same sine then read 85.0 dB.
 The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
 about 0.95. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
 was left as it is.
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A unit left out of both Cf would raise both charge gains alike, and βd absorbs that. The planted
+fault (tests/faults/cd_half_unit_missing.patch) leaves one unit of Cd half a on the P side out of
+the schematic and draws a dummy in its place, so the extraction still matches. A high correction
+then moves 15 of the 16 units and a low one all 16. βd can match only one of them, so the
+difference leaks into the band with every correction of stage 1. On a patched copy at tt the
+capacitor bench's circuit gave corrections of 0.56325 and 0.60081 V and an offset of 5.28 mV, and
+the model bench printed 37.19 dB before and 37.10 dB after calibration (579 CPU seconds).
+signoff/modulator.toml names it against the model_sqndr row.
 
 Model results
 ~~~~~~~~~~~~~
