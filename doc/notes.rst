@@ -927,7 +927,7 @@ ota deck and the capacitor bench's circuit at its corner. Its parameters are:
    * - offset
      - capacitor bench, offset_mv times input_gain
    * - estimator and quantizer offsets
-     - the specification's 40 mV comparator bound, the high estimator late and the low one early
+     - the specification's 40 mV comparator bound, both estimators tripping 40 mV beyond ±Vref
    * - output limit of both integrators
      - ota bench, output_swing_v (differential output where the gain has fallen 3 dB)
 
@@ -983,6 +983,39 @@ same sine then read 85.0 dB.
 The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
 about 0.95. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
 was left as it is.
+
+DC transfer
+~~~~~~~~~~~
+
+``make transfer`` runs the model bench at tt and writes build/model/transfer_tt.dat, the mean of
+sinc2 results 3 to 10 at every 10 mV from -0.66 to +0.66 V, with the calibrated pins and with the
+pins at one (ALPHA_D and BETA_D 0x8000, GAMMA_D 0x7000). Its run at tt (515 CPU seconds, the same
+figures as the bench) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (V)
+     - Calibrated pins (V)
+     - Pins at one (V)
+   * - -0.66
+     - -0.657598
+     - -0.660147
+   * - -0.25
+     - -0.249339
+     - -0.250256
+   * - 0
+     - -0.000420
+     - -0.000215
+   * - +0.25
+     - +0.248524
+     - +0.249438
+   * - +0.66
+     - +0.656729
+     - +0.659280
+
+With the pins at one the gain error is -0.06% and the offset -0.2 mV. The calibrated pins lose
+0.43% of the gain, as the leaky loop does at αd1 = a1.
 
 Planted fault of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -6,11 +6,10 @@ source [file join [file dirname [file normalize [info script]]] spectrum.tcl]
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable lsb_v 0.15
-    variable correction_v 0.6
     variable nominal_gain 0.875
 
-    # The estimator and quantizer comparators sit at the specification's offset bound, the
-    # high one late and the low one early, which widens the integrator swing most.
+    # Both estimators trip 40 mV beyond ±Vref, the specification's offset bound, which widens
+    # the integrator swing most. The quantizer takes the same offset.
     variable comparator_offset_v 0.040
 
     # pin limits in Q1.15 codes
@@ -162,10 +161,11 @@ proc model::noise {folder parameters pins {count 1024}} {
 }
 
 # Steepest descent of the log of the in-band noise power over the four pins, in codes. The
-# gradient comes from steps of delta codes either side of each pin, since a one-sided step
-# reads the steep curvature in alpha_d1 as a slope near the optimum. A step that lowers the noise is
-# taken and the next one grows by half; one that does not is halved and tried again from the
-# same gradient. The search ends after a fixed number of noise estimates or below one code.
+# gradient comes from steps of delta codes either side of each pin, because a one-sided step
+# reads the steep curvature in alpha_d1 as a slope near the optimum. A step that lowers the
+# noise is taken and the next one is half as long again. A step that does not is halved and
+# tried from the same gradient. The search ends after a number of noise estimates or below one
+# code.
 proc model::calibrate {folder parameters start {estimates 200} {delta 8}} {
     variable limits
     variable metric

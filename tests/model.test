@@ -62,6 +62,16 @@ test dc-3 {alpha_d1 at 0.95 makes the loop leaky, so the DC result falls} -body 
     expr {[model::dc_result $folder 0.25 $ideal $pins] < 0.24}
 } -result 1
 
+test gain-1 {matched lossless stages have no DC gain error} -body {
+    model::gain_error_pct $folder $ideal [model::matched_pins $ideal]
+} -match near -result {0.0 0.02}
+
+test gain-2 {matched stages with a leak of 0.99 lose about 2(1 - a) of their DC gain} -body {
+    set parameters [model::parameters {input_gain 0.875 correction_high_v 0.6 correction_low_v 0.6
+        leak 0.99 offset_mv 0} 0.5]
+    model::gain_error_pct $folder $parameters [model::matched_pins $parameters]
+} -match near -result {-2.15 0.3}
+
 # SQNDR and calibration
 
 test sqndr-1 {the matched loop beats the 2% mistuned one by more than 20 dB} -body {
