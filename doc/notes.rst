@@ -910,6 +910,48 @@ A[n+1] = a·A[n] + b·g·u[n] − c·e[n] + offset, where c is the charge of a h
 correction, and the estimator sets e from P = A + g·u against ±2 LSB plus its own offset. Stage 2
 takes A1 as u. The quantizer is q = A2 > offset. Thermal noise is not modelled.
 
+modulator_model has these ports, with the stage parameters once for each stage (suffix 1 or 2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk, en
+     - input
+     - the digital path's CLK and EN
+   * - x
+     - input real
+     - differential input in LSB
+   * - alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d
+     - input [15:0]
+     - the coefficient pins, Q1.15
+   * - leak, input_gain
+     - input real
+     - a and b·g
+   * - correction_high, correction_low
+     - input real
+     - charge of a high and of a low correction in LSB (4 when exact)
+   * - offset
+     - input real
+     - charge added every cycle in LSB
+   * - estimator_gain, estimator_offset_high, estimator_offset_low
+     - input real
+     - weight of u in P, and each comparator's offset in LSB
+   * - quantizer_offset, limit
+     - input real
+     - quantizer offset and the OTA's output range in LSB
+   * - a1, a2
+     - output real
+     - held integrator outputs in LSB
+   * - e1_hi, e1_lo, e2_hi, e2_lo, q
+     - output
+     - estimator and quantizer decisions as the digital path registers them
+   * - pd, rst, y, result, valid, ready
+     - output
+     - the digital path's outputs
+
 The model bench (``signoff sim signoff/modulator.toml model --corner CORNER``) first simulates the
 ota deck and the capacitor bench's circuit at its corner. Its parameters are:
 

@@ -167,7 +167,7 @@ signoff's own extraction and judges the OTA's settling on them.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, compiles the digital path, draws the layout and extracts the drawn cells for simulation |
+| `make` | netlists the cells, compiles the digital path, builds the model in Verilator, draws the layout and extracts the drawn cells for simulation |
 | `make test` | what CI runs: the Tcl measurement tests, then `signoff run` on each configuration, then the pending list |
 | `make conversion` | the conversion bench at the typical corner |
 | `make transfer` | the model bench at the typical corner, which also writes the model's DC transfer from -0.66 to +0.66 V with the calibrated pins and with the pins at one (ALPHA_D and BETA_D 0x8000, GAMMA_D 0x7000) into build/model/transfer_tt.dat, outside CI |
