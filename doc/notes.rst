@@ -997,7 +997,7 @@ range, and stops after 200 noise estimates or below a step of one code. GAMMA_D 
 The peak SQNDR at OSR 64 is the best of a sine at -20, -12, -6, -4, -3, -2, -1.5, -1, -0.5 and 0
 dB of the 0.6 V full scale, bin 101 of 65,536 samples after 1,024 cycles, Hann window. The signal
 is the tone's bin and one either side, and the noise is every other bin from 2 to N/128. The sweep
-stops at full scale, where the calibrated figure is still rising by about 0.5 dB a dB. The DC gain
+stops at full scale, where the calibrated figure is still rising at three of the four corners. The DC gain
 error with the calibrated pins is the slope between the mean results at -0.25 and +0.25 V.
 
 ``model::dc_result`` in scripts/model.tcl runs the model at one DC input with given parameters and
@@ -1006,10 +1006,9 @@ same corner.
 
 The model runs about 550,000 cycles a CPU second with its word written every cycle (1.80 s for
 ``build/model/model_run +stimulus=sine +amplitude_v=0.5 +bin=101 +length=1000000 +record=y
-+skip=1024``, 1,001,024 cycles). The model
-part of the bench (both sweeps, the calibration and the gain) took 62 CPU seconds with the tt
-figures, and the whole bench 564 CPU seconds at tt (/usr/bin/time), most of it the capacitor
-bench's circuit (361 s) and the ota deck.
++skip=1024``, 1,001,024 cycles). The model part of the bench (both sweeps, the calibration and
+the gain) took 62 CPU seconds with the tt figures, and the whole bench 564 CPU seconds at tt
+(/usr/bin/time), most of it the capacitor bench's circuit (361 s) and the ota deck.
 
 Calibration attempts
 ~~~~~~~~~~~~~~~~~~~~
@@ -1018,8 +1017,8 @@ The first search took the gradient from one-sided steps of 8 codes and moved eve
 found αd1 within two codes but left βd1 and αd2 near their 2% errors, and a 0.5 V sine then read
 80 dB against 85 dB with matched pins. The noise is about a thousand times as steep in αd1 as in
 the others, so a one-sided step at the optimum reads that curvature as a slope, and the
-normalised direction pointed along αd1 alone. Central differences fixed the first and did not
-move βd1. Scaling the αd1 step by 1/8 moved βd1 and αd2 to within 0.2% of their matches, and the
+normalised direction pointed along αd1 alone. Central differences removed the false slope but
+still left βd1 near its error. Scaling the αd1 step by 1/8 moved βd1 and αd2 to within 0.2% of their matches, and the
 same sine then read 85.0 dB.
 
 The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
