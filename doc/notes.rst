@@ -1013,7 +1013,9 @@ the gain) took 62 CPU seconds with the tt figures, and the whole bench 564 CPU s
 Calibration attempts
 ~~~~~~~~~~~~~~~~~~~~
 
-The first search took the gradient from one-sided steps of 8 codes and moved every pin alike. It
+These trials used the stand-in figures of the sign choice above, a 0.6 V impulse every eighth
+cycle and pins 2% low. The first search took the gradient from one-sided steps of 8 codes and
+moved every pin alike. It
 found αd1 within two codes but left βd1 and αd2 near their 2% errors, and a 0.5 V sine then read
 80 dB against 85 dB with matched pins. The noise is about a thousand times as steep in αd1 as in
 the others, so a one-sided step at the optimum reads that curvature as a slope, and the
@@ -1022,7 +1024,8 @@ still left βd1 near its error. Scaling the αd1 step by 1/8 moved βd1 and αd2
 same sine then read 85.0 dB.
 
 The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
-about 0.95. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
+about 0.95. At the corners βd1 also ends 0.4 to 1% from its match, while αd1 lands within 21
+codes. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
 was left as it is.
 
 DC transfer
