@@ -1024,7 +1024,7 @@ still left βd1 near its error. Scaling the αd1 step by 1/8 moved βd1 and αd2
 same sine then read 85.0 dB.
 
 The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
-about 0.95. At the corners βd1 also ends 0.4 to 1% from its match, while αd1 lands within 21
+about 0.95. At the corners βd1 also ends 0.3 to 1% from its match, while αd1 lands within 21
 codes. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
 was left as it is.
 
