@@ -899,3 +899,252 @@ after its start (47.8 ns in the ota bench), which fails the row, so the fault is
 at tt on a patched copy: 47.8 ns and 59.1 dB). A second fault, the second cascode's gate taken from
 the first side's gain booster, lowers the DC gain to 46.6 dB at tt and is aimed at the gain row.
 
+
+Real-number model
+-----------------
+
+The model (model/analog_stage.sv, model/modulator_model.sv) is two instances of one analog stage,
+a quantizer and the digital path RTL as it is, run by Verilator (``make model`` builds
+build/model/model_run). A stage follows the stage equations in LSB (0.15 V differential):
+A[n+1] = a·A[n] + b·g·u[n] − c·e[n] + offset, where c is the charge of a high or of a low
+correction, and the estimator sets e from P = A + g·u against ±2 LSB plus its own offset. Stage 2
+takes A1 as u. The quantizer is q = A2 > offset. Thermal noise is not modelled.
+
+modulator_model has these ports, with the stage parameters once for each stage (suffix 1 or 2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - clk, en
+     - input
+     - the digital path's CLK and EN
+   * - x
+     - input real
+     - differential input in LSB
+   * - alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d
+     - input [15:0]
+     - the coefficient pins, Q1.15
+   * - leak, input_gain
+     - input real
+     - a and b·g
+   * - correction_high, correction_low
+     - input real
+     - charge of a high and of a low correction in LSB (4 when exact)
+   * - offset
+     - input real
+     - charge added every cycle in LSB
+   * - estimator_gain, estimator_offset_high, estimator_offset_low
+     - input real
+     - weight of u in P, and each comparator's offset in LSB
+   * - quantizer_offset, limit
+     - input real
+     - quantizer offset and the OTA's output range in LSB
+   * - a1, a2
+     - output real
+     - held integrator outputs in LSB
+   * - e1_hi, e1_lo, e2_hi, e2_lo, q
+     - output
+     - estimator and quantizer decisions as the digital path registers them
+   * - pd, rst, y, result, valid, ready
+     - output
+     - the digital path's outputs
+
+The model bench (``signoff sim signoff/modulator.toml model --corner CORNER``) first simulates the
+ota deck and the capacitor bench's circuit at its corner. Its parameters are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - leak a
+     - capacitor bench, leak
+   * - input charge gain b·g
+     - capacitor bench, input_gain
+   * - high and low correction
+     - capacitor bench, correction_high_v and correction_low_v over 0.15 V
+   * - offset
+     - capacitor bench, offset_mv times input_gain
+   * - estimator and quantizer offsets
+     - the specification's 40 mV comparator bound, both estimators tripping 40 mV beyond ±Vref
+   * - output limit of both integrators
+     - ota bench, output_swing_v (differential output where the gain has fallen 3 dB)
+
+Stage 2 is the same cell and takes the figures of stage 1. The estimator weights u by the nominal
+7/8. An integrator output that would pass the limit is held at it, as the OTA would clip, and the
+run counts such cycles. With the comparators at 40 mV the integrators peak at 0.341 V, inside the
+OTA's 0.53 V range at tt, so the limit never acts in the bench.
+
+The matched pins are αd = a and βd = c/4, the mean of both corrections. Before calibration each of
+ALPHA_D1, BETA_D1, ALPHA_D2 and BETA_D2 is 2% from its match. The signs were chosen once, by the
+SQNDR of a 0.5 V sine (16,384 samples, bin 25) in all 16 sign combinations, with a = 0.9987, b·g =
+0.876 and corrections of 0.601 V. αd1 decides it: every combination gave 56.2 to 56.6 dB, and the
+sign of βd2 moved nothing. A high αd lies above the legal range (αd ≤ 1), so both αd are taken
+low, and all four low gave the lowest figure (56.16 dB).
+
+The calibration follows the steepest-descent search of "Hybrid ΣΔ Modulators With Adaptive
+Calibration", section III-B. The input is a 0.6 V impulse every eighth cycle, whose harmonics all
+fall on nulls of the sinc2 filter. The in-band noise power is the variance of 1,024 sinc2 results
+after the first two (the paper's equation 13). The search works on its logarithm in pin codes.
+Central differences of 8 codes give the gradient, and αd1 moves an eighth as far as the other pins
+for the same slope. A step that lowers the noise is taken and the next grows by half, and one
+that does not is halved. The search starts with a step of 256 codes, keeps every pin in its legal
+range, and stops after 200 noise estimates or below a step of one code. GAMMA_D stays 0x7000.
+
+The peak SQNDR at OSR 64 is the best of a sine at -20, -12, -6, -4, -3, -2, -1.5, -1, -0.5 and 0
+dB of the 0.6 V full scale, bin 101 of 65,536 samples after 1,024 cycles, Hann window. The signal
+is the tone's bin and one either side, and the noise is every other bin from 2 to N/128. The sweep
+stops at full scale, where the calibrated figure is still rising at three of the four corners. The DC gain
+error with the calibrated pins is the slope between the mean results at -0.25 and +0.25 V.
+
+``model::dc_result`` in scripts/model.tcl runs the model at one DC input with given parameters and
+pins and returns its first sinc2 result in volts, for a comparison with the transistors at the
+same corner.
+
+The model runs about 550,000 cycles a CPU second with its word written every cycle (1.80 s for
+``build/model/model_run +stimulus=sine +amplitude_v=0.5 +bin=101 +length=1000000 +record=y
++skip=1024``, 1,001,024 cycles). The model part of the bench (both sweeps, the calibration and
+the gain) took 62 CPU seconds with the tt figures, and the whole bench 564 CPU seconds at tt
+(/usr/bin/time), most of it the capacitor bench's circuit (361 s) and the ota deck.
+
+Calibration attempts
+~~~~~~~~~~~~~~~~~~~~
+
+These trials used the stand-in figures of the sign choice above, a 0.6 V impulse every eighth
+cycle and pins 2% low. The first search took the gradient from one-sided steps of 8 codes and
+moved every pin alike. It
+found αd1 within two codes but left βd1 and αd2 near their 2% errors, and a 0.5 V sine then read
+80 dB against 85 dB with matched pins. The noise is about a thousand times as steep in αd1 as in
+the others, so a one-sided step at the optimum reads that curvature as a slope, and the
+normalised direction pointed along αd1 alone. Central differences removed the false slope but
+still left βd1 near its error. Scaling the αd1 step by 1/8 moved βd1 and αd2 to within 0.2% of their matches, and the
+same sine then read 85.0 dB.
+
+The in-band noise of the impulse train falls steadily as βd2 falls, so the search lowers βd2 to
+about 0.95. At the corners βd1 also ends 0.3 to 1% from its match, while αd1 lands within 21
+codes. The SQNDR of a sine changes by less than 0.3 dB over βd2 from 0.98 to 1.02, so this
+was left as it is.
+
+DC transfer
+~~~~~~~~~~~
+
+``make transfer`` runs the model bench at tt and writes build/model/transfer_tt.dat, the mean of
+sinc2 results 3 to 10 at every 10 mV from -0.66 to +0.66 V, with the calibrated pins and with the
+pins at one (ALPHA_D and BETA_D 0x8000, GAMMA_D 0x7000). Its run at tt (515 CPU seconds, the same
+figures as the bench) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (V)
+     - Calibrated pins (V)
+     - Pins at one (V)
+   * - -0.66
+     - -0.657598
+     - -0.660147
+   * - -0.25
+     - -0.249339
+     - -0.250256
+   * - 0
+     - -0.000420
+     - -0.000215
+   * - +0.25
+     - +0.248524
+     - +0.249438
+   * - +0.66
+     - +0.656729
+     - +0.659280
+
+With the pins at one the gain error is -0.06% and the offset -0.2 mV. The calibrated pins lose
+0.43% of the gain, as the leaky loop does at αd1 = a1.
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A unit left out of both Cf would raise both charge gains alike, and βd absorbs that. The planted
+fault (tests/faults/cd_half_unit_missing.patch) leaves one unit of Cd half a on the P side out of
+the schematic and draws a dummy in its place, so the extraction still matches. A high correction
+then moves 15 of the 16 units and a low one all 16. βd can match only one of them, so the
+difference leaks into the band with every correction of stage 1. On a patched copy at tt the
+capacitor bench's circuit gave corrections of 0.56325 and 0.60081 V and an offset of 5.28 mV, and
+the model bench printed 37.19 dB before and 37.10 dB after calibration (579 CPU seconds).
+signoff/modulator.toml names it against the model_sqndr row.
+
+Model results
+~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/modulator.toml model --corner CORNER``, one corner at a time, on the
+extracted ota, sc_network and comparator and the schematic bias and clockgen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - peak SQNDR after calibration (dB)
+     - 86.65
+     - 83.74
+     - 87.04
+     - 85.12
+   * - amplitude of the peak (V)
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.566
+   * - SQNDR before calibration, pins 2% low (dB)
+     - 58.53
+     - 58.60
+     - 58.13
+     - 57.96
+   * - ALPHA_D1, BETA_D1 after calibration
+     - 32711, 32691
+     - 32730, 32476
+     - 32699, 32692
+     - 32702, 32705
+   * - ALPHA_D2, BETA_D2 after calibration
+     - 32583, 31245
+     - 32448, 30805
+     - 32556, 31422
+     - 32149, 31200
+   * - matched ALPHA_D and BETA_D
+     - 32714, 32822
+     - 32709, 32812
+     - 32696, 32785
+     - 32704, 32812
+   * - DC gain error with calibrated pins (%)
+     - -0.427
+     - -0.318
+     - -0.523
+     - -0.479
+   * - integrator peak in the model (V)
+     - 0.341
+     - 0.341
+     - 0.341
+     - 0.341
+   * - OTA output range, the model's limit (V)
+     - 0.533
+     - 0.453
+     - 0.370
+     - 0.502
+   * - noise estimates of the search
+     - 206
+     - 180
+     - 200
+     - 171
+   * - CPU seconds of the bench
+     - 564
+     - 547
+     - 499
+     - 581
+
+The OTA's differential output range at ss_hot, where its gain has fallen 3 dB, is 0.37 V. The
+model's integrators stay below 0.341 V, so its limit never acts, but the specification allows the
+transistor integrators 0.45 V, and the estimator budget spends that margin on comparator offset
+and the phi2 kick. At ss_hot an integrator that reaches 0.4 V is therefore in the OTA's compressed
+range, which the model leaves out below its limit.
