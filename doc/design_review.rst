@@ -32,7 +32,7 @@ name the wake bench are covered by that run.
      - blocks wake-up
      - EN low asserts PD and RST asynchronously and clears the digital state at once. RST is
        released 12 cycles after the first CLK rise with EN high.
-     - digital_path RTL; wake bench; the logic bench case with CLK stopped is not built yet
+     - digital_path RTL; wake bench; logic bench (CLK stopped low and high before EN falls)
    * - 3
      - An OTA sized at the typical corner settles in 41 to 47 ns at ss_hot against 40 ns.
      - blocks OTA settling
@@ -86,7 +86,8 @@ name the wake bench are covered by that run.
      - Coefficient pins in Q1.15 reach unstable digital loops, for example BETA_D2 of 0xAAAB or more.
      - costs robustness
      - Legal ranges are stated, and the digital integrators saturate and never wrap.
-     - digital_path RTL; the logic bench cases at both ends of each pin are not built yet
+     - digital_path RTL; logic bench (each pin at both ends of its legal range, and three
+       unstable pin settings whose states must clip)
    * - 11
      - The CPU table left out the wake bench and the comparator bisection, and the model needs about
        90 k cycles/s.
