@@ -48,7 +48,6 @@ module logic_bench;
 
   // nominal analog stages: lossless, b = 1, g = 7/8, a correction of 4 LSB, no offsets
   real leak = 1.0, input_gain = 0.875, correction = 4.0, limit = 4.0, no_offset = 0.0;
-  real a1, a2;
 
   modulator_model model (
       .clk(clk),
@@ -77,8 +76,8 @@ module logic_bench;
       .estimator_offset_low2(no_offset),
       .quantizer_offset(no_offset),
       .limit(limit),
-      .a1(a1),
-      .a2(a2),
+      .a1(),
+      .a2(),
       .e1_hi(e1_hi),
       .e1_lo(e1_lo),
       .e2_hi(e2_hi),
@@ -289,9 +288,9 @@ module logic_bench;
     end_case();
   endtask
 
-  task automatic pins(input logic [15:0] a1, input logic [15:0] b1, input logic [15:0] a2,
-                      input logic [15:0] b2, input logic [15:0] g);
-    {alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d} = {a1, b1, a2, b2, g};
+  task automatic pins(input logic [15:0] alpha1, input logic [15:0] beta1, input logic [15:0] alpha2,
+                      input logic [15:0] beta2, input logic [15:0] gamma);
+    {alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d} = {alpha1, beta1, alpha2, beta2, gamma};
   endtask
 
   task automatic clip(input string name);

@@ -918,8 +918,8 @@ does not decay and only clipping bounds the error, so Y is then held within 1/4 
 separates a clipped state from a wrapped one (64 LSB). Independently of the reference, READY must
 rise 12 cycles after the first CLK rise that sees EN high, the first VALID 128 cycles after READY
 and each further one 64 cycles after the last, and at nominal pins every DC result must lie within
-0.5% of full scale of the input. Failing the cycle limit of 20,000 CLK periods ends the run with
-no summary, which the command counts as a failed run.
+0.5% of full scale of the input. A run that reaches the limit of 20,000 CLK periods ends with no
+summary, which the command counts as a failed run.
 
 The legal ends of the pins are rounded inwards to 0x799A (0.95), 0x7334 (0.9), 0x8CCC (1.1) and
 0x6667 (0.8). The clean run made 32,740 checks in 23 cases with no failure. Its largest errors
