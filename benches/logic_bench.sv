@@ -7,6 +7,11 @@ module logic_bench;
   localparam real Pi = 3.14159265358979323846;
   localparam int Reports = 20;
 
+  // The digital integrators' states have 16 fraction bits and clip at +-32 LSB. Both are inside
+  // the RTL and must follow it when its widths change.
+  localparam int StateFraction = 16;
+  localparam real StateLimit = 32.0;
+
   // CLK rises from enable to two results
   localparam int Conversion = 141 + 64;
   localparam int CycleLimit = 20000;
@@ -91,7 +96,10 @@ module logic_bench;
       .ready(ready)
   );
 
-  digital_reference reference (
+  digital_reference #(
+      .StateFraction(StateFraction),
+      .StateLimit(StateLimit)
+  ) reference (
       .clk(clk),
       .en(en),
       .e1_hi(e1_hi),
@@ -133,7 +141,7 @@ module logic_bench;
     return real'(word) / 32768.0;
   endfunction
 
-  // The RTL rounds y to 6 fraction bits and each product to 16, and its own loop carries these
+  // The RTL rounds y to 6 fraction bits and each product to its state's, and its loop carries these
   // errors on. The bound on Y is the sum of the magnitudes of that loop's error response at the
   // case's pins. RESULT adds the rounding of 8/7 to 16 fraction bits and of the result itself.
   // Outside the legal ranges the response need not decay and only clipping bounds the error, so
@@ -143,7 +151,7 @@ module logic_bench;
     real alpha1 = pin(alpha_d1), beta1 = pin(beta_d1);
     real alpha2 = pin(alpha_d2), beta2 = pin(beta_d2), gamma = pin(gamma_d);
 
-    sources = '{2.0 ** -7, 2.0 ** -16, (2.0 + beta2) * 2.0 ** -17};
+    sources = '{2.0 ** -7, 2.0 ** -StateFraction, (2.0 + beta2) * 2.0 ** -(StateFraction + 1)};
     for (int source = 0; source < 3; source++) begin
       real d1 = 0.0, d2 = 0.0, error, d1_next;
       for (int n = 0; n < 512; n++) begin
@@ -296,7 +304,7 @@ module logic_bench;
   task automatic clip(input string name);
     convert(name, 0.25, Conversion);
     checks++;
-    if (state_peak < 32.0 - 2.0 ** -16)
+    if (state_peak < StateLimit - 2.0 ** -StateFraction)
       fail($sformatf("no state reached the rail, peak %0.3f LSB", state_peak));
   endtask
 

@@ -2,7 +2,10 @@
 
 // Real-number reference of the digital path, in LSB (Vref/2). It takes the same decisions as
 // the RTL and gives the values that the RTL's outputs must approach within its rounding.
-module digital_reference (
+module digital_reference #(
+    parameter int StateFraction = 16,
+    parameter real StateLimit = 32.0
+) (
     input  logic        clk,
     input  logic        en,
     input  logic        e1_hi,
@@ -34,11 +37,10 @@ module digital_reference (
   localparam int Decimation = 64;
   localparam real InputGain = 8.0 / 7.0;
 
-  // word ranges of the RTL, in LSB: states with 16 fraction bits, y with 6, result with 18
-  localparam real StateMaximum = 32.0 - 2.0 ** -16;
+  // ranges of the words in LSB: Y has 6 fraction bits, RESULT 18
+  localparam real StateMaximum = StateLimit - 2.0 ** -StateFraction;
   localparam real WordMaximum = 32.0 - 2.0 ** -6;
   localparam real ResultMaximum = 32.0 - 2.0 ** -18;
-  localparam real Minimum = -32.0;
 
   int edges, samples;
   real history[2*Decimation-1];
@@ -47,8 +49,8 @@ module digital_reference (
     return real'(pin) / 32768.0;
   endfunction
 
-  function automatic real limit(input real value, input real maximum);
-    return value > maximum ? maximum : value < Minimum ? Minimum : value;
+  function automatic real limit(input real value, input real minimum, input real maximum);
+    return value > maximum ? maximum : value < minimum ? minimum : value;
   endfunction
 
   // sinc2 by 64: two boxcars of 64, triangle weights 1 to 64 to 1 summing to 4096
@@ -88,17 +90,18 @@ module digital_reference (
       e2 = real'(int'(e2_hi) - int'(e2_lo));
 
       // hybrid digital integrators
-      y = limit(d2 + (q ? 1.0 : -1.0), WordMaximum);
+      y = limit(d2 + (q ? 1.0 : -1.0), -32.0, WordMaximum);
       d1_last = d1;
-      d1 = limit(alpha1 * d1 + beta1 * (4.0 * e1 - C1 * y), StateMaximum);
-      d2 = limit(alpha2 * d2 + beta2 * (gamma * d1_last + 4.0 * e2 - C2 * y), StateMaximum);
+      d1 = limit(alpha1 * d1 + beta1 * (4.0 * e1 - C1 * y), -StateLimit, StateMaximum);
+      d2 = limit(alpha2 * d2 + beta2 * (gamma * d1_last + 4.0 * e2 - C2 * y), -StateLimit,
+                 StateMaximum);
 
       // decimation, the first 64 samples only fill the filter
       for (int k = 2 * Decimation - 2; k > 0; k--) history[k] = history[k-1];
       history[0] = y;
       samples++;
       valid = samples >= 2 * Decimation && samples % Decimation == 0;
-      if (valid) result = limit(InputGain * sinc2(), ResultMaximum);
+      if (valid) result = limit(InputGain * sinc2(), -32.0, ResultMaximum);
     end
   end
 
