@@ -222,6 +222,7 @@ foreach phase 1 2
     let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
     let loopdb = db(loop)
     let loopph = 180 / pi * cph(loop)
+    wrdata loop_{$s}_phi{$phase}.dat loopdb loopph
     meas ac fc when loopdb=0
     meas ac phase_fc find loopph at=fc
     let pm = 180 + phase_fc
