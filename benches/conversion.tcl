@@ -1,6 +1,9 @@
 # usage: tclsh benches/conversion.tcl, run by signoff with the SIGNOFF_* variables set
 
-source [file join [file dirname [file normalize [info script]]] .. scripts modulator_bench.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts modulator_bench.tcl]
+source [file join $here .. scripts capacitor.tcl]
+source [file join $here .. scripts model.tcl]
 
 # 0.25 V in sign-off; `make conversion-zero` and `make conversion-negative` set INPUT_V
 set input_v 0.25
@@ -48,7 +51,9 @@ set run_b [modulator_bench::deck b "conversion after a wake-up from a conversion
     save $outputs \
     control $swing]]
 
-modulator_bench::simulate [list a $run_a b $run_b]
+# the model's sources at this corner run beside the two conversions
+modulator_bench::simulate [list a $run_a b $run_b capacitor [capacitor::deck] \
+    ota [modulator_bench::plain_deck benches/ota.spice]]
 
 # the first result after each judged enable
 proc first_result {run from to} {
@@ -112,6 +117,22 @@ foreach result [list $first $woken] {
     puts stderr [format "result at %.2f us: %s, %.5f V" [expr {$time / 1000}] $word [measure::result_value $word]]
     puts [format "error_pct = %.4f" [measure::conversion_error_pct $word $input_v]]
 }
+
+# the model at the pins of the transistor run, on the same input
+set ota [modulator_bench::figures ota {output_swing_v}]
+set capacitor [capacitor::fit capacitor]
+if {[catch {
+    set parameters [model::parameters $capacitor [dict get $ota output_swing_v]]
+    set pins {alpha_d1 32768 beta_d1 32768 alpha_d2 32768 beta_d2 32768 gamma_d 28672}
+    set model_v [model::dc_result [file join [modulator_bench::environment SIGNOFF_DIR] model] \
+        $input_v $parameters $pins]
+    set agreement [measure::agreement_pct $model_v [lindex $first 1]]
+} message]} {
+    modulator_bench::fail "model: $message"
+}
+puts stderr [format "model result %.5f V against %.5f V" $model_v \
+    [measure::result_value [lindex $first 1]]]
+puts [format "agreement_pct = %.4f" $agreement]
 puts [format "swing_v = %.4f" [measure::peak_abs {*}$converting]]
 puts [format "powerdown_ua = %.4f" [expr {$powerdown * 1e6}]]
 puts [format "settle_us = %.4f" [expr {$settled * 1e6}]]

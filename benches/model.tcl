@@ -5,9 +5,10 @@ source [file join $here .. scripts capacitor.tcl]
 source [file join $here .. scripts model.tcl]
 
 # the model's sources at this corner: the ota bench and the capacitor bench's circuit
-modulator_bench::simulate [list ota [modulator_bench::plain_deck benches/ota.spice]]
+modulator_bench::simulate [list ota [modulator_bench::plain_deck benches/ota.spice] \
+    capacitor [capacitor::deck]]
 set ota [modulator_bench::figures ota {gain_db output_swing_v}]
-set capacitor [capacitor::measure capacitor]
+set capacitor [capacitor::fit capacitor]
 puts stderr [format "ota: gain %.2f dB, output range %.4f V" \
     [dict get $ota gain_db] [dict get $ota output_swing_v]]
 puts stderr [format "capacitor: input gain %.5f, corrections %.5f and %.5f V, leak %.6f, offset %.4f mV" \

@@ -52,21 +52,24 @@ name the wake bench are covered by that run.
      - blocks function with calibrated pins
      - The transistor conversion holds ALPHA_D1 at one. The calibrated gain error is given from the
        model.
-     - conversion bench pins; the model is not built yet
+     - conversion bench pins (ALPHA_D1 at one); model bench (calibrated_gain_error_pct) at every
+       corner
    * - 6
      - Reference droop and charge injection are in the transistors but not in the model, so the two
        may differ by 2 mV against 1.2 mV.
      - blocks model agreement
      - The capacitor bench measures each stage's offset and correction scale at the same corner and
        the model uses them.
-     - not built yet (capacitor bench and model)
+     - model bench and conversion bench (agreement_pct) at every corner, both taking the model's
+       parameters from the capacitor bench's circuit at their own corner
    * - 7
      - With Cs = Cd/2 full scale used the whole correction, and a small capacitor ratio error at
        +0.6 V DC ran A1 to 0.92 V.
      - costs margin
      - Cs, Cd and Cf are 7, 16 and 8 units, so g = 7/8 and full scale uses 7/8 of one correction.
        GAMMA_D is 0.875.
-     - sc_network schematic; the sweep to 0.66 V in the model is not built yet
+     - sc_network schematic; ``make transfer`` (model DC transfer to ±0.66 V); logic bench cases
+       at ±0.66 V
    * - 8
      - The Cd step at the start of phi2 kicks the output the wrong way, which the estimator budget
        left out.
@@ -166,7 +169,8 @@ budgets from measured figures. One more review worked cases through the changed 
      - blocks the faults check
      - The model's fault must be a slip that calibration within the legal pin ranges cannot undo,
        shown by one model run before it is committed.
-     - not built yet (the model and its fault stand on signoff/pending)
+     - tests/faults/cd_half_unit_missing.patch, a [[fault]] on model_sqndr (one model bench run
+       on a patched copy at tt read 37.1 dB)
 
 Review of the first landing
 ---------------------------

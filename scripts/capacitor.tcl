@@ -28,17 +28,11 @@ proc capacitor::decisions {flags release} {
     return [join $points " "]
 }
 
-# Stage 1 with its decisions forced by the bench: +0.25 V with high corrections, then
-# -0.25 V with low ones, each decision where a nominal estimator would take it. The
-# outputs held late in every phi1 give the charge gains by a least-squares fit. Charge that
-# the end of phi2 takes back from a correction counts against that correction, because it
-# lands after the end of phi2. The run's folder is named by run. Returns the fitted figures:
-# input_gain, correction_high_v, correction_low_v, leak, offset_mv, gain_error_pct, and the
-# held range and residual.
-proc capacitor::measure {run} {
+# the decisions a nominal estimator takes: +0.25 V with high corrections, then -0.25 V with
+# low ones
+proc capacitor::sequence {} {
     variable input_v
     variable cycles
-    variable release
     variable nominal_gain
     variable correction_v
 
@@ -56,7 +50,19 @@ proc capacitor::measure {run} {
         lappend highs $high
         lappend lows $low
     }
+    return [list $inputs $highs $lows]
+}
 
+# Stage 1 with its decisions forced by the bench, each where a nominal estimator would take it.
+# The outputs held late in every phi1 give the charge gains by a least-squares fit. Charge that
+# the end of phi2 takes back from a correction counts against that correction, because it
+# lands after the end of phi2.
+proc capacitor::deck {} {
+    variable input_v
+    variable cycles
+    variable release
+
+    lassign [sequence] inputs highs lows
     set change [expr {[modulator_bench::rise [expr {$release + $cycles}]] - 25e-9}]
     set stop [expr {[modulator_bench::rise [expr {$release + 2 * $cycles}]] + 46e-9}]
     set reset_end [expr {[modulator_bench::rise $release] * 1e9 + 1}]
@@ -133,7 +139,19 @@ xwire_vcmi vcmi 0 cparasitic C=30f
 
     set deck [modulator_bench::assemble "stage 1 charge gains with forced decisions" $circuit $stop \
         {v(a1p) v(a1n)} "wrdata held.dat v(a1p)-v(a1n)"]
-    modulator_bench::simulate [list $run $deck]
+    return $deck
+}
+
+# The fitted figures of a run of that deck: input_gain, correction_high_v, correction_low_v,
+# leak, offset_mv, gain_error_pct, and the held range and residual.
+proc capacitor::fit {run} {
+    variable cycles
+    variable release
+    variable nominal_gain
+    variable correction_v
+
+    lassign [sequence] inputs highs lows
+    set stop [expr {[modulator_bench::rise [expr {$release + 2 * $cycles}]] + 46e-9}]
 
     # held outputs 5 ns before each CLK fall
     lassign [modulator_bench::waveform $run held.dat $stop] times values
@@ -158,6 +176,11 @@ xwire_vcmi vcmi 0 cparasitic C=30f
         held_low_v [tcl::mathfunc::min {*}$outputs] \
         held_high_v [tcl::mathfunc::max {*}$outputs] \
         residual_mv [expr {$residual_v * 1e3}]]
+}
+
+proc capacitor::measure {run} {
+    modulator_bench::simulate [list $run [deck]]
+    return [fit $run]
 }
 
 # the bench's figures, as benches/capacitor.tcl prints them

@@ -231,3 +231,12 @@ proc measure::conversion_error_pct {word input_v} {
     set result_v [result_value $word]
     return [expr {abs($result_v - $input_v) / $full_scale_v * 100.0}]
 }
+
+# the model's result against the transistors' result word, in % of full scale
+proc measure::agreement_pct {model_v word} {
+    variable full_scale_v
+    if {![string is double -strict $model_v]} {
+        error "not a model result: \"$model_v\""
+    }
+    return [expr {abs($model_v - [result_value $word]) / $full_scale_v * 100.0}]
+}

@@ -7,6 +7,7 @@ namespace eval modulator_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable period 100e-9
     variable first_rise 100e-9
+    variable kit_used {}
     variable edge 150e-12
 }
 
@@ -255,9 +256,11 @@ proc modulator_bench::assemble {title circuit stop save control {settings {}}} {
         lappend used {*}[instantiated [read $channel]]
         close $channel
     }
-    set used [lsearch -all -inline -glob $used sg13g2_*]
+    # decks of one bench share the file, so it holds every cell that any of them used
+    variable kit_used
+    set kit_used [lsort -unique [concat $kit_used [lsearch -all -inline -glob $used sg13g2_*]]]
     set kit [file join $directory kit_cells.spice]
-    kit_cells [list $netlist $stage $modulator] $used $kit
+    kit_cells [list $netlist $stage $modulator] $kit_used $kit
 
     set deck "$title\n\n"
     append deck ".include $header\n"

@@ -241,6 +241,27 @@ test error-7 {a missing word fails} -body {
     measure::conversion_error_pct {} 0.25
 } -returnCodes error -match glob -result {not a 24-bit result word*}
 
+test agreement-1 {a model 1.2 mV above the transistors is 0.2 % of full scale} -body {
+    # 06AAAB is 0.25 V
+    measure::agreement_pct 0.2512 06AAAB
+} -match near -result {0.2 0.001}
+
+test agreement-2 {a model below the transistors counts the same} -body {
+    measure::agreement_pct 0.2488 06AAAB
+} -match near -result {0.2 0.001}
+
+test agreement-3 {a model of the wrong sign is far off} -body {
+    measure::agreement_pct -0.25 06AAAB
+} -match near -result {83.3336 0.001}
+
+test agreement-4 {a garbled model result fails} -body {
+    measure::agreement_pct 0.25x 06AAAB
+} -returnCodes error -match glob -result {not a model result*}
+
+test agreement-5 {a missing result word fails} -body {
+    measure::agreement_pct 0.25 {}
+} -returnCodes error -match glob -result {not a 24-bit result word*}
+
 test results-1 {a result file reads as times and words} -setup {
     set path [write_case results.txt "15150.000 06aaab\n21550.000 f95555\n"]
 } -body {
