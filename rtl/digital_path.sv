@@ -21,17 +21,30 @@ module digital_path (
     output logic               ready
 );
 
-  // states are in LSB with 16 fraction bits, y has 6
-  localparam int StateWidth = 22;
-  localparam int DriveWidth = 26;
+  // States span +-32 LSB like y. d1 keeps 12 fraction bits, because its rounding enters the
+  // loop unshaped like the input and must stay far below the in-band quantization noise at
+  // OSR 64 (2^-24/12 over 64 is 110 dB below a full-scale tone). d2 keeps 8, because its
+  // rounding is shaped by one integrator and y needs only 6.
+  localparam int Fraction1 = 12;
+  localparam int Fraction2 = 8;
+  localparam int Width1 = Fraction1 + 6;
+  localparam int Width2 = Fraction2 + 6;
+  localparam int Drive1Width = 13;
+  localparam int Drive2Width = Fraction2 + 8;
+  localparam int GammaWidth = 13;
+  localparam int ProductWidth = Width1 + 17;
 
   logic run;
   logic signed [2:0] e1, e2;
-  logic signed [StateWidth:0] d2_rounded;
+  logic signed [Width2:0] d2_rounded;
   logic signed [12:0] y_wide;
   logic signed [11:0] y_now;
-  logic signed [StateWidth-1:0] d1, d2, d1_next, d2_next;
-  logic signed [DriveWidth-1:0] drive1, drive2, gamma_d1;
+  logic signed [Width1-1:0] d1, d1_next;
+  logic signed [Width2-1:0] d2, d2_next;
+  logic signed [Drive1Width-1:0] drive1;
+  logic signed [Drive2Width-1:0] drive2, gamma_d1;
+  logic signed [Width1+GammaWidth-1:0] gamma_offset;
+  logic signed [ProductWidth-1:0] gamma_product;
 
   // enable and reset sequencing
   sequencer sequencer (
@@ -45,29 +58,41 @@ module digital_path (
   assign ready = en && run;
 
   // modulator word
-  assign d2_rounded = (StateWidth + 1)'(d2) + (StateWidth + 1)'(512);
-  assign y_wide = 13'(d2_rounded >>> 10) + (q ? 13'sd64 : -13'sd64);
+  assign d2_rounded = ((Width2 + 1)'(d2) + ((Width2 + 1)'(1) <<< (Fraction2 - 7))) >>> (Fraction2 - 6);
+  assign y_wide = 13'(d2_rounded) + (q ? 13'sd64 : -13'sd64);
   assign y_now = y_wide > 13'sd2047 ? 12'sd2047 : y_wide < -13'sd2048 ? -12'sd2048 : y_wide[11:0];
 
   // integrator drives, a correction is 4 LSB
   assign e1 = signed'({2'b00, e1_hi}) - signed'({2'b00, e1_lo});
   assign e2 = signed'({2'b00, e2_hi}) - signed'({2'b00, e2_lo});
 
-  assign drive1 = (DriveWidth'(e1) <<< 18) - (DriveWidth'(y_now) <<< 10);
-  assign drive2 = gamma_d1 + (DriveWidth'(e2) <<< 18) - (DriveWidth'(y_now) <<< 11);
+  assign drive1 = (Drive1Width'(e1) <<< 8) - Drive1Width'(y_now);
+  assign drive2 = gamma_d1 + (Drive2Width'(e2) <<< (Fraction2 + 2))
+                - (Drive2Width'(y_now) <<< (Fraction2 - 5));
 
+  // gamma is taken within 0.75 to 1 around 7/8; |gamma * d1| < 32 LSB, so the rounded product fits
   scale #(
-      .Width(StateWidth),
-      .OutWidth(DriveWidth)
+      .Width(Width1),
+      .OffsetWidth(GammaWidth),
+      .Dropped(Fraction1 - Fraction2 + 1),
+      .Nominal(16'h7000)
   ) gamma_scale (
       .value(d1),
       .coefficient(gamma_d),
-      .scaled(gamma_d1)
+      .product(gamma_offset)
   );
 
+  assign gamma_product = (ProductWidth'(d1) <<< 15) - (ProductWidth'(d1) <<< 12)
+                       + ProductWidth'(gamma_offset)
+                       + (ProductWidth'(1) <<< (Fraction1 + 14 - Fraction2));
+  assign gamma_d1 = Drive2Width'(gamma_product >>> (Fraction1 + 15 - Fraction2));
+
   digital_integrator #(
-      .StateWidth(StateWidth),
-      .DriveWidth(DriveWidth)
+      .StateWidth(Width1),
+      .StateFraction(Fraction1),
+      .DriveWidth(Drive1Width),
+      .DriveFraction(6),
+      .StateDropped(3)
   ) integrator1 (
       .state(d1),
       .drive(drive1),
@@ -77,8 +102,12 @@ module digital_path (
   );
 
   digital_integrator #(
-      .StateWidth(StateWidth),
-      .DriveWidth(DriveWidth)
+      .StateWidth(Width2),
+      .StateFraction(Fraction2),
+      .DriveWidth(Drive2Width),
+      .DriveFraction(Fraction2),
+      .StateDropped(3),
+      .DriveDropped(2)
   ) integrator2 (
       .state(d2),
       .drive(drive2),

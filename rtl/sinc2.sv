@@ -12,8 +12,8 @@ module sinc2 (
 
   // 8/7 with 16 fraction bits
   localparam logic signed [17:0] InputGain = 18'sd74898;
-  localparam logic signed [41:0] Maximum = 42'sd8388607;
-  localparam logic signed [41:0] Minimum = -42'sd8388608;
+  localparam logic signed [24:0] Maximum = 25'sd8388607;
+  localparam logic signed [24:0] Minimum = -25'sd8388608;
 
   // The accumulators wrap modulo 2^24 on purpose. The weights sum to 4096, so the comb output
   // fits in 24 bits and is exact whatever the wrap.
@@ -30,14 +30,18 @@ module sinc2 (
 
   state_t state, next;
   logic signed [23:0] sum1_next, sum2_next, comb1_next, comb2, limited;
-  logic signed [41:0] scaled;
+  logic signed [39:0] product;
+  logic signed [24:0] scaled;
   logic last;
+  logic signed [27:0] comb9;
 
   assign sum1_next = state.sum1 + 24'(sample);
   assign sum2_next = state.sum2 + sum1_next;
   assign comb1_next = sum2_next - state.sum2_last;
   assign comb2 = comb1_next - state.comb1;
-  assign scaled = (42'(comb2) * 42'(InputGain) + 42'sd32768) >>> 16;
+  assign comb9 = 28'(comb2) + (28'(comb2) <<< 3);
+  assign product = 40'(comb9) + (40'(comb9) <<< 6) + (40'(comb9) <<< 12) + 40'sd16384;
+  assign scaled = 25'(product >>> 15);
   assign limited = scaled > Maximum ? 24'(Maximum) : scaled < Minimum ? 24'(Minimum) : 24'(scaled);
   assign last = state.phase == 6'd63;
 
