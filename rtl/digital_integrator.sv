@@ -20,7 +20,8 @@ module digital_integrator #(
   localparam int LeakWidth = 12;
   localparam int GainWidth = 13;
   localparam int Align = StateFraction - DriveFraction;
-  localparam int SumWidth = (StateWidth > DriveWidth + Align ? StateWidth : DriveWidth + Align) + 18;
+  localparam int Widest = StateWidth > DriveWidth + Align ? StateWidth : DriveWidth + Align;
+  localparam int SumWidth = Widest + 18;
   localparam logic signed [SumWidth-1:0] Maximum = (SumWidth'(1) <<< (StateWidth - 1)) - 1;
   localparam logic signed [SumWidth-1:0] Minimum = -(SumWidth'(1) <<< (StateWidth - 1));
 

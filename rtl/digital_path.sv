@@ -36,8 +36,7 @@ module digital_path (
 
   logic run;
   logic signed [2:0] e1, e2;
-  logic signed [Width2:0] d2_rounded;
-  logic signed [12:0] y_wide;
+  logic signed [12:0] d2_rounded, y_wide;
   logic signed [11:0] y_now;
   logic signed [Width1-1:0] d1, d1_next;
   logic signed [Width2-1:0] d2, d2_next;
@@ -58,8 +57,9 @@ module digital_path (
   assign ready = en && run;
 
   // modulator word
-  assign d2_rounded = ((Width2 + 1)'(d2) + ((Width2 + 1)'(1) <<< (Fraction2 - 7))) >>> (Fraction2 - 6);
-  assign y_wide = 13'(d2_rounded) + (q ? 13'sd64 : -13'sd64);
+  assign d2_rounded = 13'(((Width2 + 1)'(d2) + ((Width2 + 1)'(1) <<< (Fraction2 - 7)))
+                        >>> (Fraction2 - 6));
+  assign y_wide = d2_rounded + (q ? 13'sd64 : -13'sd64);
   assign y_now = y_wide > 13'sd2047 ? 12'sd2047 : y_wide < -13'sd2048 ? -12'sd2048 : y_wide[11:0];
 
   // integrator drives, a correction is 4 LSB

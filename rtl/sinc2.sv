@@ -10,8 +10,6 @@ module sinc2 (
     output logic               valid
 );
 
-  // 8/7 with 16 fraction bits
-  localparam logic signed [17:0] InputGain = 18'sd74898;
   localparam logic signed [24:0] Maximum = 25'sd8388607;
   localparam logic signed [24:0] Minimum = -25'sd8388608;
 
@@ -32,13 +30,14 @@ module sinc2 (
   logic signed [23:0] sum1_next, sum2_next, comb1_next, comb2, limited;
   logic signed [39:0] product;
   logic signed [24:0] scaled;
-  logic last;
   logic signed [27:0] comb9;
+  logic last;
 
   assign sum1_next = state.sum1 + 24'(sample);
   assign sum2_next = state.sum2 + sum1_next;
   assign comb1_next = sum2_next - state.sum2_last;
   assign comb2 = comb1_next - state.comb1;
+  // 8/7 in 16 fraction bits is 74898 = 2 x 9 x 4161, so three adds
   assign comb9 = 28'(comb2) + (28'(comb2) <<< 3);
   assign product = 40'(comb9) + (40'(comb9) <<< 6) + (40'(comb9) <<< 12) + 40'sd16384;
   assign scaled = 25'(product >>> 15);

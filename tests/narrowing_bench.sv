@@ -160,7 +160,7 @@ module narrowing_bench;
   task automatic mismatch(string what);
     mismatches++;
     if (mismatches <= 10)
-      $display("mismatch of %s at %0t ns, pins %h %h %h %h %h: y %0d against %0d, result %0d against %0d",
+      $display("mismatch of %s at %0t ns, pins %h %h %h %h %h: y %0d, %0d, result %0d, %0d",
                what, $time, alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d, y, reference_y, result,
                reference_result);
   endtask
@@ -201,7 +201,8 @@ module narrowing_bench;
   task automatic convert(logic [15:0] alpha1, logic [15:0] beta1, logic [15:0] alpha2,
                          logic [15:0] beta2, logic [15:0] gamma, int kick = 0);
     {alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d} = {alpha1, beta1, alpha2, beta2, gamma};
-    legal_pins = alpha1 >= 16'h799a && alpha1 <= 16'h8000 && alpha2 >= 16'h799a && alpha2 <= 16'h8000
+    legal_pins = alpha1 >= 16'h799a && alpha1 <= 16'h8000
+              && alpha2 >= 16'h799a && alpha2 <= 16'h8000
               && beta1 >= 16'h7333 && beta1 <= 16'h8ccd && beta2 >= 16'h7333 && beta2 <= 16'h8ccd
               && gamma >= 16'h6666 && gamma <= 16'h799a;
     en = 1'b0;

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// the digital path before its arithmetic was narrowed, with every module renamed reference_*,
-// kept as the reference of tests/narrowing.test
-
+// The digital path of commit c572e65, before its arithmetic was narrowed, made from the five RTL
+// files of that commit by renaming every module reference_*. tests/narrowing_bench.sv compares
+// the narrow path with it.
 
 module reference_digital_path (
     input  logic               clk,
