@@ -820,6 +820,180 @@ with trtol (see Timestep too small).
 read_slang rejected a reset condition of two terms under an asynchronous reset. The condition was
 split into the asynchronous clear and a synchronous one.
 
+Digital path arithmetic
+-----------------------
+
+The first digital path held both states with 16 fraction bits of an LSB in 22 bits and multiplied
+every coefficient in full (22 or 26 by 17 bits, five products), which gave 13,445 generic cells in
+``yosys -p "read_slang rtl/digital_path.sv rtl/sequencer.sv rtl/scale.sv rtl/digital_integrator.sv
+rtl/sinc2.sv; synth -top digital_path; stat"``. The same command now gives 6,613 cells.
+
+The states keep the range of y (plus or minus 32 LSB) and lose fraction bits. The rounding of d1
+enters the loop unshaped, like the input, so d1 keeps 12 fraction bits: white rounding of 2^-12
+puts 7.8e-11 LSB squared into the band at OSR 64, 109 dB below a full-scale tone (6.1 LSB squared
+at y) and 30 dB below the ideal second-order quantization noise (6e-9 LSB squared). The rounding of
+d2 is shaped by one integrator, so 8 fraction bits put 1.6e-11 LSB squared into the band. The model
+confirms both against the SQNDR row.
+
+Every coefficient is used as a small offset from its nominal value, clamped to a window a little
+wider than its legal range. A pin outside the window acts as the window's edge, so the products
+stay bounded and the integrators still saturate rather than wrap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Bits
+     - Fraction bits
+     - Note
+   * - d1
+     - 18
+     - 12
+     - rounding unshaped
+   * - d2
+     - 14
+     - 8
+     - rounding shaped once
+   * - drive of stage 1, 4 e1 - y
+     - 13
+     - 6
+     - exact
+   * - drive of stage 2, gamma d1 + 4 e2 - 2 y
+     - 16
+     - 8
+     - gamma d1 rounded
+   * - alpha offset from 1
+     - 12
+     - 15
+     - alpha from 0.9375 to 1.0625
+   * - beta offset from 1
+     - 13
+     - 15
+     - beta from 0.875 to 1.125
+   * - gamma offset from 7/8
+     - 13
+     - 15
+     - gamma from 0.75 to 1
+
+Each integrator forms alpha d + beta x as d + (alpha - 1) d + x + (beta - 1) x and rounds once.
+The offset products leave out the low bits of the value that move them by less than half an LSB of
+the result: 3 bits of each state in the leak, 5 bits of d1 in gamma d1 and 2 bits of the stage 2
+drive. Each offset product is a radix-4 Booth multiplier whose rows are not sign-extended, which
+alone took the count from 8,101 to 6,613 cells. The sinc2 scaling by 8/7 is done with three adds
+(74898 = 2 x 9 x 4161) and is exact.
+
+tests/narrowing.test (a tcltest case, run by tests/all.tcl) runs tests/narrowing_bench.sv in Icarus.
+It drives the narrow path and the first one (tests/cases/reference_path.sv, its modules renamed)
+with one fixed-seed decision stream over 20 pin settings of 4,003 cycles each: nominal, both ends of
+every legal range, mixed ends, settings outside the legal ranges inside and beyond the clamps, and
+ten random legal settings. The first path gets each pin clamped to the narrow path's window. Twice
+the narrow states are set to the ends of their range to drive both integrators into saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Bound
+     - Largest seen
+   * - one step of d1 from the same state and drive (2^-16 LSB)
+     - 17
+     - 15
+   * - gamma d1 (2^-16 LSB)
+     - 193
+     - 186
+   * - one step of d2 (2^-16 LSB)
+     - 385
+     - 336
+   * - y from the same d2 and q
+     - exact
+     - exact
+   * - RESULT from the same words
+     - exact
+     - exact
+   * - whole paths, y (LSB of y), legal pins
+     - 8
+     - 5
+   * - whole paths, RESULT (LSB of RESULT), legal pins
+     - 37,450
+     - 59
+
+The step bounds are the narrow path's single rounding plus its left-out bits, and one LSB for the
+first path's own two roundings. The whole paths cannot agree exactly. As soon as the two round one
+y differently, that difference of one LSB of y is fed back, and the words then differ within the L1
+gain of the digital loop from a rounding step of y to y. That gain is below 5.4 over the legal pin
+ranges (and reaches 42 at the corner of the clamp windows). The RESULT bound follows from the y
+bound through the sinc2 weights. A gain offset of the wrong sign in one integrator gives more than
+1,000 mismatches.
+
+Reset test
+----------
+
+benches/reset_test.sv holds the digital path with legal pins and random legal decisions. It starts
+with EN high and an unknown state, drops EN with the clock stopped, clocks five cycles in
+power-down, wakes, runs 400 cycles, drops EN between two edges, stops the clock, wakes again and runs
+400 more. Every output (PD, RST, Y, RESULT, VALID, READY) is checked on every falling CLK edge after
+the first EN fall and at each EN fall, 810 checks in all, and the bench prints
+``unknown_outputs = N``. The command bench ``logic`` (benches/logic.tcl) compiles and runs it and
+prints the figure only if every testbench compiled, ran to its end and printed its line.
+tests/logic.test applies tests/faults/reset_y_not_cleared.patch, which leaves y out of the
+asynchronous clear, to a copy, and the bench then counts 6 unknown outputs.
+
+$isunknown of a concatenation of signed vectors returned 1 in Icarus 13.0 for known values. The
+benches call it on one vector or on a variable assigned from the concatenation.
+
+Digital path through the stock flow
+-----------------------------------
+
+flow/flow.tcl runs the stock ORFS flow (platform ihp-sg13g2) on the digital path into build/flow,
+from synthesis to the filled and routed layout, and stops before the stock LVS step, which fails as
+installed. flow/config.mk repairs the slow and fast corners (CORNERS = slow fast) with 0.2 ns of
+hold margin, builds the clock tree in clusters of at most 8 sinks with buffers every 100 um, puts
+the routing tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5), reduces
+the global routing capacity by 30% and places fill cells without decap. flow/digital_path.sdc
+gives a 10 MHz clock, a 5% early and late derate, and input delays of 2 to 60 ns on the decisions,
+which the estimator and quantizer latches set late in phi2 and clear after the phi1 non-overlap.
+The coefficient pins are timed as inputs from a register on the same clock, and EN is a false
+path, since it is synchronised inside.
+
+After the flow the script times 6_final.odb with the flow's extracted parasitics and the SDC at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and adds up the violations that
+the flow counts: routing DRC and antenna nets after detailed routing, and slew, capacitance and
+fanout in the final report. The bench ``flow`` prints the worst of both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - setup slack (ns)
+     - 23.141
+     - 33.308
+   * - hold slack (ns)
+     - 0.460
+     - 0.190
+
+The routed block holds 7,421 standard cells (fill excluded) of 85,097 um2 in a core of 264,772
+um2 (32% utilisation, die 550.8 um square), with no violation. The flow's synthesis gave 6,943
+cells of 79,794 um2 with ABC's area script. The first, wide path gave 17,964 cells of 184,597 um2
+after synthesis with the speed script, and that run was stopped in detailed routing after 22
+minutes.
+
+The run took 30.1 minutes and 47.7 CPU-minutes (2,812 s user, 51 s system) on two threads, on the
+8-core machine with a load of 8 to 12, against the plan's 10 minutes. Detailed routing took 38
+CPU-minutes (22.9 minutes) of it. Its first three passes cost 6 to 7 CPU-minutes each (1,471, 501
+and 461 violations, mostly Metal2 shorts and spacing at the cell pins) before it converged in the
+seventh, and the repair of one antenna net then routed again with a new pin access (3.5
+CPU-minutes each time pins are accessed, also once in global routing). Everything up to global
+routing took 3.5 CPU-minutes. A first run of the narrow path at 45% utilisation and placement
+density 0.6 had 1,140 and 578 violations in its first two passes and was stopped. The run at 30%
+and 0.45 did not route faster, and fewer cells are the lever left. The time stands on
+signoff/pending.
+
+OpenSTA crashed in sta::max_fanout_violation_count in a session that read only the final database,
+the Liberty files and the SDC, and rsz::design_area returned square metres there, so the counts and
+the area are read from the flow's own metrics instead.
+
 Bias
 ----
 

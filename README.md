@@ -66,7 +66,11 @@ The mismatch rows ran 30 fixed-seed samples at tt.
 | high estimator comparator offset, mean and 3 sigma (mV) | ±40 | schematic | -13.5 to 12.5 | | | |
 | low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | schematic | -20.2 to 24.4 | | | |
 | in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | schematic | 483 | 343 | 397 | 638 |
-| model agreement, model SQNDR, logic bench, reset test, flow | | | pending: not built yet | | | |
+| unknown outputs after reset (count) | 0 max | RTL in Icarus | 0 | | | |
+| routed digital path, worst setup slack at slow and fast, 5% derate (ns) | 0 min | stock flow | 23.141 (slow) | | | |
+| routed digital path, worst hold slack at slow and fast, 5% derate (ns) | 0 min | stock flow | 0.190 (fast) | | | |
+| routed digital path, violations (count) | 0 max | stock flow | 0 | | | |
+| model agreement, model SQNDR, logic bench | | | pending: not built yet | | | |
 
 Extracted, with the netlists of layout/extract.tcl, in single `signoff sim signoff/modulator.toml
 BENCH --corner tt,ss_cold,ss_hot,ff_hot` runs on the final netlists before the merge (tt, ss_cold,
@@ -117,6 +121,23 @@ same clone (design notes, Simulation time):
 | comparator | 41.7 x 55.0 | 33 |
 | bias | 134.8 x 138.7 | 32 |
 
+The reset test and flow rows above come from single runs of `signoff sim signoff/modulator.toml
+logic --corner tt` and `signoff sim signoff/modulator.toml flow --corner tt`, not from a CI run.
+
+### Digital path
+
+The digital path holds d1 with 12 and d2 with 8 fraction bits of an LSB, and multiplies only each
+coefficient's offset from its nominal value, with radix-4 Booth rows (design notes, Digital path
+arithmetic). tests/narrowing.test compares it with the first, wider path over 80,059 cycles.
+
+| Digital path | First path | Now |
+|---|---|---|
+| generic cells (`yosys ... synth -top digital_path; stat`) | 13,445 | 6,613 |
+| standard cells after the flow's synthesis | 17,964 (speed mapping) | 6,943 (area mapping) |
+| standard cells placed and routed, fill excluded | not routed | 7,421 |
+| cell area (um2) | 184,597 after synthesis | 79,794 after synthesis, 85,097 routed |
+| flow CPU time and wall time on 2 threads | stopped in detailed routing after 22 minutes | 47.7 CPU-minutes, 30.1 minutes (10 planned) |
+
 ## Ports
 
 | Port | Direction | Use |
@@ -158,6 +179,8 @@ signoff's own extraction and judges the OTA's settling on them.
 | `make crossings` | each block's shortest bench at ten crossing corners, outside CI, into build/crossings/results.txt |
 | `make tolerance` | the conversion at ss_cold with the sign-off deck options and with reltol 1e-4, outside CI |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner while designing |
+| `signoff sim signoff/modulator.toml logic --corner tt` | the Icarus reset test of the digital path |
+| `signoff sim signoff/modulator.toml flow --corner tt` | the stock OpenROAD flow of the digital path into build/flow, and its slack and violations |
 
 ## Layout of the repository
 
@@ -167,6 +190,7 @@ signoff's own extraction and judges the OTA's settling on them.
 | netlist/ | hand-written SPICE of the levels above: stage and modulator |
 | layout/ | the Magic script that draws ota, sc_network, comparator and bias, and its helpers |
 | rtl/ | the digital path in SystemVerilog and its d_cosim wrapper |
+| flow/ | the script, design configuration and constraints that take the digital path through the stock OpenROAD flow |
 | benches/ | ngspice decks and the Tcl command benches |
 | scripts/ | Tcl measurements used by the benches, set-up, test and crossing scripts |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
