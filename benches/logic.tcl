@@ -1,9 +1,7 @@
-# Icarus testbenches of the digital path. Each prints its figure as the line "name = N" before
-# $finish, and a testbench that fails to compile, stops or prints no such line voids the bench.
-
 set rtl {rtl/digital_path.sv rtl/sequencer.sv rtl/scale.sv rtl/digital_integrator.sv rtl/sinc2.sv}
 
-# top module, its own sources, its figure
+# Top module, its own sources and its figure. Each testbench prints "figure = N" before $finish,
+# and one that fails to compile, stops or prints no such line voids the bench.
 set testbenches {
     {reset_test {benches/reset_test.sv} unknown_outputs}
 }

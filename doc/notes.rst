@@ -831,9 +831,10 @@ rtl/sinc2.sv; synth -top digital_path; stat"``. The same command now gives 6,613
 The states keep the range of y (plus or minus 32 LSB) and lose fraction bits. The rounding of d1
 enters the loop unshaped, like the input, so d1 keeps 12 fraction bits: white rounding of 2^-12
 puts 7.8e-11 LSB squared into the band at OSR 64, 109 dB below a full-scale tone (6.1 LSB squared
-at y) and 30 dB below the ideal second-order quantization noise (6e-9 LSB squared). The rounding of
-d2 is shaped by one integrator, so 8 fraction bits put 1.6e-11 LSB squared into the band. The model
-confirms both against the SQNDR row.
+at y) and 19 dB below the ideal second-order quantization noise (6e-9 LSB squared). The rounding of
+d2 is shaped by one integrator, so 8 fraction bits put 1.6e-11 LSB squared into the band. The bits
+left out of the offset products (below) can raise each step's error from half an LSB to one and a
+half. The model confirms both widths against the SQNDR row.
 
 Every coefficient is used as a small offset from its nominal value, clamped to a window a little
 wider than its legal range. A pin outside the window acts as the window's edge, so the products
@@ -979,16 +980,17 @@ cells of 79,794 um2 with ABC's area script. The first, wide path gave 17,964 cel
 after synthesis with the speed script, and that run was stopped in detailed routing after 22
 minutes.
 
-The run took 30.1 minutes and 47.7 CPU-minutes (2,812 s user, 51 s system) on two threads, on the
-8-core machine with a load of 8 to 12, against the plan's 10 minutes. Detailed routing took 38
-CPU-minutes (22.9 minutes) of it. Its first three passes cost 6 to 7 CPU-minutes each (1,471, 501
-and 461 violations, mostly Metal2 shorts and spacing at the cell pins) before it converged in the
-seventh, and the repair of one antenna net then routed again with a new pin access (3.5
-CPU-minutes each time pins are accessed, also once in global routing). Everything up to global
-routing took 3.5 CPU-minutes. A first run of the narrow path at 45% utilisation and placement
-density 0.6 had 1,140 and 578 violations in its first two passes and was stopped. The run at 30%
-and 0.45 did not route faster, and fewer cells are the lever left. The time stands on
-signoff/pending.
+``signoff sim signoff/modulator.toml flow --corner tt`` took 25.1 minutes and 44.8 CPU-minutes
+(2,641 s user, 47 s system, measured with /usr/bin/time) on two threads, on the 8-core machine
+with a load of 8 to 10, against the plan's 10 minutes. Detailed routing took 36 CPU-minutes (19.4
+minutes) of it. Its first three passes cost 6 to 7 CPU-minutes each (1,471, 501 and 461
+violations, mostly Metal2 shorts and spacing at the cell pins) before it converged in the seventh,
+and the repair of one antenna net then routed again. Each pin access costs 3 CPU-minutes, and the
+flow accesses the pins three times (global routing, detailed routing, antenna repair). Everything
+up to global routing took 3.5 CPU-minutes. A first run of the narrow path at 45% utilisation and
+placement density 0.6 had 1,140 and 578 violations in its first two passes and was stopped. The
+run at 30% and 0.45 did not route faster, and fewer cells are the lever left. The time stands on
+signoff/pending. The bench adds these 45 CPU-minutes to a CI run.
 
 OpenSTA crashed in sta::max_fanout_violation_count in a session that read only the final database,
 the Liberty files and the SDC, and rsz::design_area returned square metres there, so the counts and

@@ -12,8 +12,7 @@ export SDC_FILE = $(PROJECT_DIR)/flow/digital_path.sdc
 export SYNTH_OPERATIONS_ARGS = -booth
 export ABC_AREA = 1
 
-# Sparse rows and no timing-driven placement, because the 100 ns period is met anyway and the
-# detailed router met hundreds of Metal2 shorts between the dense pins at 45% utilisation.
+# no timing-driven placement or repair after global routing, since the 100 ns period is met anyway
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.45
 export GPL_TIMING_DRIVEN = 0

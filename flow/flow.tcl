@@ -1,6 +1,3 @@
-# Runs the digital path through the stock ORFS flow into build/flow, up to the routed and filled
-# layout (the stock LVS step fails as installed), then times the result at both corners.
-
 namespace eval flow {
     variable platform ihp-sg13g2
     variable corners {slow fast}
@@ -79,7 +76,8 @@ proc flow::run {root} {
     set work [file join $root build flow]
     set results [file join $work results $platform digital_path base]
 
-    # the flow from a clean folder, on two threads
+    # The flow runs from a clean folder on two threads and stops at the filled layout, because the
+    # stock LVS step fails as installed.
     file delete -force $work
     file mkdir $work
     set log [file join $work flow.log]

@@ -14,6 +14,7 @@ proc compare {rtl_folder} {
     }
     exec iverilog -g2012 -s narrowing_bench -o $image {*}$sources 2>@1
     set output [exec vvp -n $image]
+    file delete $image
     set figures [dict create]
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (-?\d+)$} $output] {
         dict set figures $name $value

@@ -136,7 +136,7 @@ arithmetic). tests/narrowing.test compares it with the first, wider path over 80
 | standard cells after the flow's synthesis | 17,964 (speed mapping) | 6,943 (area mapping) |
 | standard cells placed and routed, fill excluded | not routed | 7,421 |
 | cell area (um2) | 184,597 after synthesis | 79,794 after synthesis, 85,097 routed |
-| flow CPU time and wall time on 2 threads | stopped in detailed routing after 22 minutes | 47.7 CPU-minutes, 30.1 minutes (10 planned) |
+| flow CPU time and wall time on 2 threads | stopped in detailed routing after 22 minutes | 44.8 CPU-minutes, 25.1 minutes (10 planned) |
 
 ## Ports
 
