@@ -23,7 +23,7 @@ module digital_path (
 
   // States span +-32 LSB like y. d1 keeps 12 fraction bits, because its rounding enters the
   // loop unshaped like the input and must stay far below the in-band quantization noise at
-  // OSR 64 (2^-24/12 over 64 is 110 dB below a full-scale tone). d2 keeps 8, because its
+  // OSR 64 (2^-24/12 over 64 is 109 dB below a full-scale tone). d2 keeps 8, because its
   // rounding is shaped by one integrator and y needs only 6.
   localparam int Fraction1 = 12;
   localparam int Fraction2 = 8;
@@ -70,7 +70,7 @@ module digital_path (
   assign drive2 = gamma_d1 + (Drive2Width'(e2) <<< (Fraction2 + 2))
                 - (Drive2Width'(y_now) <<< (Fraction2 - 5));
 
-  // gamma is taken within 0.75 to 1 around 7/8; |gamma * d1| < 32 LSB, so the rounded product fits
+  // gamma is taken within 0.75 to 1 around 7/8, so |gamma * d1| < 32 LSB and its rounding fits
   scale #(
       .Width(Width1),
       .OffsetWidth(GammaWidth),
