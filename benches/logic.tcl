@@ -42,6 +42,15 @@ foreach testbench $testbenches {
     lassign $testbench top sources figure
     lappend figures $figure [run_testbench $folder $top [concat $sources $rtl] $figure]
 }
+# the self-checking bench around the model, whose log is checked against its own summary
+source [file join [file dirname [file normalize [info script]]] .. scripts logic_bench.tcl]
+if {[catch {
+    set log [logic_bench::simulate $folder]
+    lappend figures failures [logic_bench::failures $log]
+} message]} {
+    fail "logic_bench: $message"
+}
+
 foreach {figure value} $figures {
     puts "$figure = $value"
 }

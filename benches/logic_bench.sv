@@ -7,9 +7,10 @@ module logic_bench;
   localparam real Pi = 3.14159265358979323846;
   localparam int Reports = 20;
 
-  // The digital integrators' states have 16 fraction bits and clip at +-32 LSB. Both are inside
-  // the RTL and must follow it when its widths change.
-  localparam int StateFraction = 16;
+  // The digital integrators keep 12 (d1) and 8 (d2) fraction bits and clip at +-32 LSB. These
+  // are inside the RTL and must follow it when its widths change.
+  localparam int Fraction1 = 12;
+  localparam int Fraction2 = 8;
   localparam real StateLimit = 32.0;
 
   // CLK rises from enable to two results
@@ -97,7 +98,8 @@ module logic_bench;
   );
 
   digital_reference #(
-      .StateFraction(StateFraction),
+      .Fraction1(Fraction1),
+      .Fraction2(Fraction2),
       .StateLimit(StateLimit)
   ) reference (
       .clk(clk),
@@ -148,10 +150,15 @@ module logic_bench;
   // Y is then held within a quarter LSB of the reference, which still tells a clip from a wrap.
   function automatic real rounding_bound();
     real sources[3], bound = 0.0, tail = 0.0;
-    real alpha1 = pin(alpha_d1), beta1 = pin(beta_d1);
-    real alpha2 = pin(alpha_d2), beta2 = pin(beta_d2), gamma = pin(gamma_d);
+    real alpha1 = reference.window(alpha_d1, 32768, 12), beta1 = reference.window(beta_d1, 32768, 13);
+    real alpha2 = reference.window(alpha_d2, 32768, 12), beta2 = reference.window(beta_d2, 32768, 13);
+    real gamma = reference.window(gamma_d, 28672, 13);
 
-    sources = '{2.0 ** -7, 2.0 ** -StateFraction, (2.0 + beta2) * 2.0 ** -(StateFraction + 1)};
+    // Each step of d1 rounds once and drops state bits worth half its LSB. Each step of d2 does
+    // the same and drops drive bits worth another half, and takes gamma times d1 with an error of
+    // one and a half d2 LSB through beta2.
+    sources = '{2.0 ** -7, 2.0 ** -Fraction1,
+                3.0 * 2.0 ** -(Fraction2 + 1) + beta2 * 1.5 * 2.0 ** -Fraction2};
     for (int source = 0; source < 3; source++) begin
       real d1 = 0.0, d2 = 0.0, error, d1_next;
       for (int n = 0; n < 512; n++) begin
@@ -301,13 +308,6 @@ module logic_bench;
     {alpha_d1, beta_d1, alpha_d2, beta_d2, gamma_d} = {alpha1, beta1, alpha2, beta2, gamma};
   endtask
 
-  task automatic clip(input string name);
-    convert(name, 0.25, Conversion);
-    checks++;
-    if (state_peak < StateLimit - 2.0 ** -StateFraction)
-      fail($sformatf("no state reached the rail, peak %0.3f LSB", state_peak));
-  endtask
-
   // a stopped CLK, low or high, while converting; EN then falls with no edge to follow
   task automatic stop_clock(input string name, input logic level);
     start_case(name, 0.25);
@@ -408,13 +408,13 @@ module logic_bench;
     pins(One, BetaHigh, One, BetaHigh, GammaHigh);
     convert("every pin high", 0.25, Conversion);
 
-    // unstable loops outside the legal ranges, whose states must clip and never wrap
+    // pins far outside the legal ranges act as the edge of their window and never wrap
     pins(16'hFFFF, One, One, One, GammaNominal);
-    clip("ALPHA_D1 at 0xFFFF");
+    convert("ALPHA_D1 at 0xFFFF", 0.25, Conversion);
     pins(One, One, 16'h0000, One, GammaNominal);
-    clip("ALPHA_D2 at 0x0000");
+    convert("ALPHA_D2 at 0x0000", 0.25, Conversion);
     pins(One, One, One, 16'hFFFF, GammaNominal);
-    clip("BETA_D2 at 0xFFFF");
+    convert("BETA_D2 at 0xFFFF", 0.25, Conversion);
 
     $display("logic_bench: %0d cases, %0d checks, %0d failures", cases, checks, failures);
     $finish(0);

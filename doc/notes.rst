@@ -1330,47 +1330,39 @@ Logic bench
 
 The logic bench runs the RTL digital path inside the real-number stages of the model
 (modulator_model) in Icarus, beside a real-number reference of the digital path
-(model/digital_reference.sv) that reads the same decisions. Run: ``tclsh benches/logic_bench.tcl``,
-which builds and runs it in about 2.5 s on one thread and prints ``failures = N``. The stages are
+(model/digital_reference.sv) that reads the same decisions. Run: ``tclsh benches/logic.tcl`` (with the reset test), whose
+logic bench builds and runs in about 2.5 s on one thread and prints ``failures = N``. The stages are
 the nominal ones: lossless, g = 7/8, a correction of 4 LSB and no offsets.
 
 At every CLK fall PD, RST, READY and VALID must equal the reference, and Y and RESULT must lie
-within a rounding bound of it. The RTL rounds y to 6 fraction bits (at most 2^-7 LSB) and each
-product to 16 (2^-17 LSB), and its own loop feeds these errors back through c1 = 1 and c2 = 2. The
-bound on Y is the sum of the magnitudes of that loop's error response at the case's pins, and
-RESULT adds the rounding of 8/7 and of the result word. Outside the legal pin ranges the response
-does not decay and only clipping bounds the error, so Y is then held within 1/4 LSB, which still
-separates a clipped state from a wrapped one (64 LSB). Independently of the reference, READY must
-rise 12 cycles after the first CLK rise that sees EN high, the first VALID 128 cycles after READY
-and each further one 64 cycles after the last, and at nominal pins every DC result must lie within
-0.5% of full scale of the input. A run that reaches the limit of 20,000 CLK periods ends with no
-summary, which the command counts as a failed run.
+within a rounding bound of it. The reference takes each pin within the window that the RTL
+allows (alpha 0.9375 to 1.0625, beta 0.875 to 1.125, gamma 0.75 to 1), so a pin far outside its
+legal range must act as the window's edge. The RTL rounds y to 6 fraction bits (at most 2^-7 LSB),
+each step of d1 errs by at most 2^-12 LSB (rounding and the dropped low bits of its state), and
+each step of d2 by at most three halves of 2^-8 plus beta2 times the 1.5 x 2^-8 of gamma times d1.
+Its own loop feeds these errors back through c1 = 1 and c2 = 2. The bound on Y is the sum of the
+magnitudes of that loop's error response at the case's pins, and RESULT adds the rounding of 8/7
+and of the result word. Independently of the reference, READY must rise 12 cycles after the first
+CLK rise that sees EN high, the first VALID 128 cycles after READY and each further one 64 cycles
+after the last, and at nominal pins every DC result must lie within 0.5% of full scale of the
+input. A run that reaches the limit of 20,000 CLK periods ends with no summary, which the command
+counts as a failed run.
 
 The legal ends of the pins are rounded inwards to 0x799A (0.95), 0x7334 (0.9), 0x8CCC (1.1) and
-0x6667 (0.8). The clean run made 32,740 checks in 23 cases with no failure. Its largest errors
-against the bound were:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Y error (LSB)
-     - Y bound (LSB)
-   * - nominal pins, 0.25 V, 0, -0.25 V, +-0.66 V, full-scale sine, EN and CLK cases
-     - 0.0283
-     - 0.0358
-   * - each pin at either end of its legal range, all pins low, all pins high
-     - 0.0476 (BETA_D2 high)
-     - 0.0282 to 0.0557
-   * - ALPHA_D1 at 0xFFFF, ALPHA_D2 at 0x0000, BETA_D2 at 0xFFFF (states clipped)
-     - 0.0029
-     - 0.25
-
-RESULT stayed within 5.4e-5 LSB of the reference in every case. The EN cases drop EN 37 ns after a
-CLK rise, once for 20 ns within a cycle and once during the release count, and the stopped-clock
-cases stop CLK low and high 230 ns before EN falls. Every output must be cleared 1 ns after EN
-falls, with no clock edge.
+0x6667 (0.8). On the narrowed digital path the clean run made 32,737 checks in 23 cases with no
+failure (``tclsh benches/logic.tcl``). The largest Y error was 0.0416 LSB against a bound of
+0.1164 (BETA_D2 at 0xFFFF), 0.0244 against 0.0627 at nominal pins, and RESULT stayed within
+1.9e-4 LSB of the reference. The first version of the bench, written for the wider path, expected
+the three pins far outside their ranges (ALPHA_D1 at 0xFFFF, ALPHA_D2 at 0x0000, BETA_D2 at
+0xFFFF) to make the loop unstable and drive a state to its rail. The narrowed path clamps each
+pin to its window, where these loops are stable, so on it those cases failed 759 checks against
+a reference that used the raw pins. The reference now applies the same windows, and the three
+cases check that each pin acts as its window's edge. Saturation of the states themselves is
+checked by tests/narrowing.test. The EN cases drop EN 37 ns after a CLK rise, once for 20 ns
+within a cycle and once during the release count, and the stopped-clock cases stop CLK low and
+high 230 ns before EN falls. Every output must be cleared 1 ns after EN falls, with no clock edge.
 
 The planted fault tests/faults/sinc2_synchronous_clear.patch makes the clear of the decimator
-synchronous. On a patched copy the bench counted 77 failures: RESULT kept its last value after EN
-fell in every case, and was unknown at power-up with CLK stopped.
+synchronous. On a patched copy of the narrowed path the bench counted 81 failures (77 on the
+wider path): RESULT kept its last value after EN fell in every case, and was unknown at power-up
+with CLK stopped. The reset test counted one unknown output on the same copy.

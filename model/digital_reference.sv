@@ -3,7 +3,8 @@
 // Real-number reference of the digital path, in LSB (Vref/2). It takes the same decisions as
 // the RTL and gives the values that the RTL's outputs must approach within its rounding.
 module digital_reference #(
-    parameter int StateFraction = 16,
+    parameter int Fraction1 = 12,
+    parameter int Fraction2 = 8,
     parameter real StateLimit = 32.0
 ) (
     input  logic        clk,
@@ -38,15 +39,21 @@ module digital_reference #(
   localparam real InputGain = 8.0 / 7.0;
 
   // ranges of the words in LSB: Y has 6 fraction bits, RESULT 18
-  localparam real StateMaximum = StateLimit - 2.0 ** -StateFraction;
+  localparam real Maximum1 = StateLimit - 2.0 ** -Fraction1;
+  localparam real Maximum2 = StateLimit - 2.0 ** -Fraction2;
   localparam real WordMaximum = 32.0 - 2.0 ** -6;
   localparam real ResultMaximum = 32.0 - 2.0 ** -18;
 
   int edges, samples;
   real history[2*Decimation-1];
 
-  function automatic real coefficient(input logic [15:0] pin);
-    return real'(pin) / 32768.0;
+  // A pin acts within a window of 2^(bits - 1) codes about its nominal: alpha 0.9375 to 1.0625,
+  // beta 0.875 to 1.125, gamma 0.75 to 1.
+  function automatic real window(input logic [15:0] pin, input int nominal, input int bits);
+    int distance = int'(pin) - nominal;
+    int most = (1 << (bits - 1)) - 1;
+    distance = distance > most ? most : distance < -most - 1 ? -most - 1 : distance;
+    return real'(nominal + distance) / 32768.0;
   endfunction
 
   function automatic real limit(input real value, input real minimum, input real maximum);
@@ -81,20 +88,20 @@ module digital_reference #(
     end else begin
       real alpha1, beta1, alpha2, beta2, gamma, e1, e2, d1_last;
 
-      alpha1 = coefficient(alpha_d1);
-      beta1 = coefficient(beta_d1);
-      alpha2 = coefficient(alpha_d2);
-      beta2 = coefficient(beta_d2);
-      gamma = coefficient(gamma_d);
+      alpha1 = window(alpha_d1, 32768, 12);
+      beta1 = window(beta_d1, 32768, 13);
+      alpha2 = window(alpha_d2, 32768, 12);
+      beta2 = window(beta_d2, 32768, 13);
+      gamma = window(gamma_d, 28672, 13);
       e1 = real'(int'(e1_hi) - int'(e1_lo));
       e2 = real'(int'(e2_hi) - int'(e2_lo));
 
       // hybrid digital integrators
       y = limit(d2 + (q ? 1.0 : -1.0), -32.0, WordMaximum);
       d1_last = d1;
-      d1 = limit(alpha1 * d1 + beta1 * (4.0 * e1 - C1 * y), -StateLimit, StateMaximum);
+      d1 = limit(alpha1 * d1 + beta1 * (4.0 * e1 - C1 * y), -StateLimit, Maximum1);
       d2 = limit(alpha2 * d2 + beta2 * (gamma * d1_last + 4.0 * e2 - C2 * y), -StateLimit,
-                 StateMaximum);
+                 Maximum2);
 
       // decimation, the first 64 samples only fill the filter
       for (int k = 2 * Decimation - 2; k > 0; k--) history[k] = history[k-1];

@@ -6,11 +6,13 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 # a copy of the RTL and the logic bench, with an optional patch applied
 proc logic_copy {{patch ""}} {
     set copy [makeDirectory logic-[incr ::copies]]
-    file mkdir [file join $copy benches]
+    file mkdir [file join $copy benches] [file join $copy scripts]
     file copy [file join $::root rtl] [file join $copy rtl]
-    foreach name {logic.tcl reset_test.sv} {
+    file copy [file join $::root model] [file join $copy model]
+    foreach name {logic.tcl reset_test.sv logic_bench.sv} {
         file copy [file join $::root benches $name] [file join $copy benches $name]
     }
+    file copy [file join $::root scripts logic_bench.tcl] [file join $copy scripts logic_bench.tcl]
     if {$patch ne ""} {
         exec patch -s -p1 -d $copy -i [file join $::root $patch]
     }
@@ -30,9 +32,10 @@ proc figures {output} {
     regexp -all -inline -line {^\w+ = -?\d+$} $output
 }
 
-test logic-1 {the clean RTL has no unknown output after reset} -body {
-    run_logic [logic_copy]
-} -result {0 {unknown_outputs = 0}}
+test logic-1 {the clean RTL has no unknown output after reset and no logic bench failure} -body {
+    lassign [run_logic [logic_copy]] failed output
+    list $failed [figures $output]
+} -result {0 {{unknown_outputs = 0} {failures = 0}}}
 
 test logic-2 {y left out of the asynchronous clear is counted} -body {
     lassign [run_logic [logic_copy tests/faults/reset_y_not_cleared.patch]] failed output
