@@ -394,6 +394,15 @@ same deck with reltol 5e-4, with rshunt 1e12 and with trtol and xtrtol 4, and ea
 at 17.2 us. The sign-off decks are unchanged, since all four corners of CI ran through with them, and
 the case stays recorded here. At 0 V (``make conversion-zero``) both results read -0.05 mV.
 
+A whole ``signoff run signoff/modulator.toml`` in a clean clone of commit c572e65 (extracted
+cells, 71 minutes, SIGNOFF FAIL) stopped in run b at ss_cold at 2.962 us, 160 ns after the
+wake-up, with timestep too small and cause unrecorded. The CI run of commit f62ded7 before it, whose
+extracted netlists differ only in the order of their capacitors, had passed that point, so the
+stop follows the numerical path rather than the circuit. Run b of that deck was repeated alone up
+to 3.2 us with changed options: with rshunt 1e12 it stopped sooner (0.562 us), with chgtol 2e-14
+and with reltol 5e-4 it ran through, at about 15% more CPU time a microsecond. The whole-circuit
+decks now run at reltol 5e-4, which is also closer to the 1e-4 reference of the tolerance study.
+
 The clock generator bench found no operating point at ss with typical passives (a crossing corner),
 0 C or 1 C alike. Its direct Newton iteration ended with NaN at every node, clk and pd included, and
 gmin, source and transient stepping then failed too. With noopiter, which goes straight to gmin
@@ -505,6 +514,12 @@ netlists unless said otherwise:
 
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
 stand.
+
+The planted amplifier faults rebuild the layout, and signoff builds faults side by side. In that
+run the booster-swap fault's build failed, so it counted as no catch: the kit's KLayout pcell
+library writes its preprocessed code to a fixed name in the temporary folder
+(rfnmos_code_pre.py), and the two builds removed each other's file. layout/stage.tcl now gives
+every pcell run a temporary folder inside its own build folder.
 
 Drawn core
 ----------
