@@ -515,12 +515,6 @@ netlists unless said otherwise:
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
 stand.
 
-The planted amplifier faults rebuild the layout, and signoff builds faults side by side. In that
-run the booster-swap fault's build failed, so it counted as no catch: the kit's KLayout pcell
-library writes its preprocessed code to a fixed name in the temporary folder
-(rfnmos_code_pre.py), and the two builds removed each other's file. layout/stage.tcl now gives
-every pcell run a temporary folder inside its own build folder.
-
 Drawn core
 ----------
 
@@ -1089,6 +1083,12 @@ A step that is not inside the band for the last tenth of its record now prints t
 after its start (47.8 ns in the ota bench), which fails the row, so the fault is caught (ota bench
 at tt on a patched copy: 47.8 ns and 59.1 dB). A second fault, the second cascode's gate taken from
 the first side's gain booster, lowers the DC gain to 46.6 dB at tt and is aimed at the gain row.
+
+The planted amplifier faults rebuild the layout, and signoff builds faults side by side. In that
+run the booster-swap fault's build failed, so it counted as no catch: the kit's KLayout pcell
+library writes its preprocessed code to a fixed name in the temporary folder
+(rfnmos_code_pre.py), and the two builds removed each other's file. layout/stage.tcl now gives
+every pcell run a temporary folder inside its own build folder.
 
 
 Real-number model
