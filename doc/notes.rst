@@ -1084,11 +1084,11 @@ after its start (47.8 ns in the ota bench), which fails the row, so the fault is
 at tt on a patched copy: 47.8 ns and 59.1 dB). A second fault, the second cascode's gate taken from
 the first side's gain booster, lowers the DC gain to 46.6 dB at tt and is aimed at the gain row.
 
-The planted amplifier faults rebuild the layout, and signoff builds faults side by side. In that
-run the booster-swap fault's build failed, so it counted as no catch: the kit's KLayout pcell
-library writes its preprocessed code to a fixed name in the temporary folder
-(rfnmos_code_pre.py), and the two builds removed each other's file. layout/stage.tcl now gives
-every pcell run a temporary folder inside its own build folder.
+The planted amplifier faults rebuild the layout, and signoff builds faults side by side. In the
+sign-off run of commit c572e65 the booster-swap fault's build failed, so it counted as no catch.
+The kit's KLayout pcell library writes its preprocessed code to a fixed name in the temporary
+folder (rfnmos_code_pre.py), and the two builds removed each other's file. layout/stage.tcl now
+gives every pcell run a temporary folder inside its own build folder.
 
 
 Real-number model
