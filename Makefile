@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl model transfer test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
+.PHONY: all setup cells rtl model transfer plots test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
 
 all: cells rtl model layout extracted
 
@@ -31,6 +31,18 @@ conversion-negative: setup all
 # the model's DC transfer with calibrated pins and with the pins at one, outside CI
 transfer: setup all
 	TRANSFER=$(CURDIR)/build/model/transfer_tt.dat signoff sim signoff/modulator.toml model --corner tt
+
+# the datasheet's plots from a model bench run at tt and a conversion run folder, outside CI:
+# make plots CONVERSION_RUN=build/signoff/modulator/spec/conversion/tt
+plots: setup all
+	@test -n "$(CONVERSION_RUN)" || { echo "give CONVERSION_RUN, a conversion bench's run folder"; exit 1; }
+	@mkdir -p build/plots
+	TRANSFER=$(CURDIR)/build/plots/transfer_tt.dat SPECTRA=$(CURDIR)/build/plots \
+	  signoff sim signoff/modulator.toml model --corner tt --out build/signoff/plots
+	tclsh scripts/plots.tcl transfer build/plots/transfer_tt.dat doc/transfer.png
+	tclsh scripts/plots.tcl spectrum build/plots doc/spectrum.png
+	tclsh scripts/plots.tcl ota build/signoff/plots/spec/model/tt/ota doc/ota.png
+	tclsh scripts/plots.tcl wake $(CONVERSION_RUN) doc/wake.png
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: setup all

@@ -29,6 +29,14 @@ if {[catch {
     set after [model::peak_sqndr $folder $parameters $pins]
     set gain_error [model::gain_error_pct $folder $parameters $pins]
 
+    # `make plots` names a folder for the spectra of the datasheet
+    if {[info exists env(SPECTRA)] && $env(SPECTRA) ne ""} {
+        foreach name {before after} setting [list $mistuned $pins] {
+            model::spectrum $folder $parameters $setting 0.3 \
+                [file join $env(SPECTRA) spectrum_$name.dat]
+        }
+    }
+
     # `make transfer` names a data file for the datasheet
     if {[info exists env(TRANSFER)] && $env(TRANSFER) ne ""} {
         model::transfer $folder $parameters $pins $env(TRANSFER) \

@@ -91,11 +91,11 @@ set multiplot layout 2,1
 set xlabel "input (V differential)"
 set ylabel "result (V)"
 set key top left
-plot '@DATA@' using 1:2 with lines lw 2 title "coefficients at one", \
-     '@DATA@' using 1:3 with lines lw 2 dt 2 title "calibrated"
+plot '@DATA@' using 1:3 with lines lw 2 title "coefficients at one", \
+     '@DATA@' using 1:2 with lines lw 2 dt 2 title "calibrated"
 set ylabel "error (% of full scale)"
-plot '@DATA@' using 1:(($2 - $1) / 0.6 * 100) with linespoints lw 2 title "coefficients at one", \
-     '@DATA@' using 1:(($3 - $1) / 0.6 * 100) with linespoints lw 2 title "calibrated"
+plot '@DATA@' using 1:(($3 - $1) / 0.6 * 100) with linespoints lw 2 title "coefficients at one", \
+     '@DATA@' using 1:(($2 - $1) / 0.6 * 100) with linespoints lw 2 title "calibrated"
 unset multiplot
 }]
     }
@@ -107,10 +107,10 @@ unset multiplot
 set logscale x
 set format x "10^{%T}"
 set xlabel "frequency (Hz)"
-set ylabel "power (dBFS)"
+set ylabel "power per bin (dBFS), Hann window"
 set arrow from 78125, graph 0 to 78125, graph 1 nohead dt 3
 set key bottom right
-plot '@BEFORE@' using 1:2 with lines lw 1 title "pins 2% off", \
+plot '@BEFORE@' using 1:2 with lines lw 1 title "pins 2% low", \
      '@AFTER@' using 1:2 with lines lw 1 title "calibrated"
 }]
     }

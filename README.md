@@ -173,8 +173,10 @@ arithmetic). tests/narrowing.test compares it with the first, wider path over 80
 ## Building and testing
 
 The project needs the tools of the `chip` machine: ngspice 45 with d_cosim, xschem, Icarus
-Verilog, Verilator 5 with a C++ compiler, Magic, KLayout, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine. `signoff` judges every figure against the specification's
+Verilog, Verilator 5 with a C++ compiler, Magic, KLayout, Yosys, OpenROAD with the stock flow
+under `$FLOW_HOME`, Tcl 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command of this machine. The datasheet's plots also need gnuplot (Debian package gnuplot-nox),
+which CI does not use. `signoff` judges every figure against the specification's
 limits; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands on `signoff/pending`.
 
@@ -195,7 +197,8 @@ signoff's own extraction and judges the OTA's settling on them.
 | `make crossings` | each block's shortest bench at ten crossing corners, outside CI, into build/crossings/results.txt |
 | `make tolerance` | the conversion at ss_cold with the sign-off deck options and with reltol 1e-4, outside CI |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner while designing |
-| `signoff sim signoff/modulator.toml logic --corner tt` | the Icarus reset test of the digital path |
+| `make plots CONVERSION_RUN=DIR` | the model bench at tt with its DC transfer and spectra, then the datasheet's plots in doc/, the wake-up from the conversion run folder DIR, outside CI |
+| `signoff sim signoff/modulator.toml logic --corner tt` | the Icarus reset test and the self-checking logic bench of the digital path |
 | `signoff sim signoff/modulator.toml flow --corner tt` | the stock OpenROAD flow of the digital path into build/flow, and its slack and violations |
 
 ## Layout of the repository
