@@ -34,7 +34,7 @@ proc extracted::reorder_ports {path cell order} {
     }
     set lines [lreplace $lines $index $index ".subckt $cell [join $order]"]
     set channel [open $path w]
-    puts -nonewline $channel [join [join_floating [merge_devices $lines]] \n]
+    puts -nonewline $channel [join [sort_capacitors [join_floating [merge_devices $lines]]] \n]
     close $channel
 }
 
@@ -166,4 +166,38 @@ proc extracted::join_floating {lines} {
         lappend output $line
     }
     return $output
+}
+
+# Magic writes the coupling capacitors in an order that changes from one build to the next, and
+# ngspice's numerical path follows the order of the elements. They are put in the order of their
+# nets, each with its nets in order, and numbered again, and their values, whose last digit also
+# changes, are rounded to four digits, so that every build simulates alike.
+proc extracted::sort_capacitors {lines} {
+    set capacitors {}
+    set first -1
+    set output {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^c} [lindex $fields 0]]} {
+            if {[llength $fields] != 4} {
+                error "unexpected capacitor line: $line"
+            }
+            lassign $fields name a b value
+            set femtofarads [expr {[spice_number $value] * 1e15}]
+            lappend capacitors [list {*}[lsort [list $a $b]] [format %.4gf $femtofarads]]
+            if {$first < 0} {set first [llength $output]}
+        } else {
+            lappend output $line
+        }
+    }
+    if {$first < 0} {
+        return $output
+    }
+    set sorted {}
+    set index 0
+    foreach capacitor [lsort -index 0 [lsort -index 1 [lsort -index 2 $capacitors]]] {
+        lappend sorted "C$index [join $capacitor]"
+        incr index
+    }
+    return [linsert $output $first {*}$sorted]
 }

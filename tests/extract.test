@@ -138,6 +138,30 @@ test floating-3 {nets on devices or ports stay} -body {
     }
 } -result {{.subckt c A} {X1 A G VSS VSS sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u} {C1 G VSS 2f} {C2 A VSS 1f} .ends}
 
+test order-1 {capacitors come in the order of their nets, numbered again} -body {
+    extracted::sort_capacitors {
+        {.subckt c A B}
+        {X1 A B VSS VSS sg13_lv_nmos w=1u l=1u}
+        {C7 VSS B 2f}
+        {C2 B A 1f}
+        {C5 A VSS 3f}
+        {.ends}
+    }
+} -result {{.subckt c A B} {X1 A B VSS VSS sg13_lv_nmos w=1u l=1u} {C0 A B 1f} {C1 A VSS 3f} {C2 B VSS 2f} .ends}
+
+test order-2 {another order of the same capacitors gives the same lines} -body {
+    string equal [extracted::sort_capacitors {{C5 A VSS 3f} {C2 B A 1f} {C7 VSS B 2f}}] \
+        [extracted::sort_capacitors {{C1 B VSS 2f} {C9 VSS A 3f} {C3 A B 1f}}]
+} -result 1
+
+test order-4 {values are rounded to four digits in femtofarads} -body {
+    extracted::sort_capacitors {{C1 A B 5.15142f} {C2 A VSS 0.000123p} {C3 B VSS 0}}
+} -result {{C0 A B 5.151f} {C1 A VSS 0.123f} {C2 B VSS 0f}}
+
+test order-3 {a capacitor line that is not two nets and a value fails} -body {
+    extracted::sort_capacitors {{C1 A B}}
+} -returnCodes error -match glob -result {unexpected capacitor line*}
+
 # ports
 
 test ports-1 {the header takes the schematic's order} -setup {
