@@ -403,6 +403,14 @@ to 3.2 us with changed options: with rshunt 1e12 it stopped sooner (0.562 us), w
 and with reltol 5e-4 it ran through, at about 15% more CPU time a microsecond. The whole-circuit
 decks now run at reltol 5e-4, which is also closer to the 1e-4 reference of the tolerance study.
 
+Magic writes the coupling capacitors of a cell in an order that changes from one build of the
+same commit to the next, and the last digit of some values changes with it. Two builds of commit
+203668a gave extracted netlists that differ in that order only, and the model bench at tt,
+whose calibration search follows the capacitor bench's figures to the last digit, read 86.11 and
+86.15 dB. The stop of run b above came from such a change too. layout/netlist.tcl now sorts the
+capacitors by their nets, numbers them again and rounds their values to four digits, and two
+builds then gave identical netlists.
+
 The clock generator bench found no operating point at ss with typical passives (a crossing corner),
 0 C or 1 C alike. Its direct Newton iteration ended with NaN at every node, clk and pd included, and
 gmin, source and transient stepping then failed too. With noopiter, which goes straight to gmin
