@@ -1272,6 +1272,14 @@ capacitor bench's circuit gave corrections of 0.56325 and 0.60081 V and an offse
 the model bench printed 37.19 dB before and 37.10 dB after calibration (579 CPU seconds).
 signoff/modulator.toml names it against the model_sqndr row.
 
+In the CI run of commit 203668a the fault's model bench read 37.1 to 38.1 dB at tt, ss_hot and
+ff_hot, but at ss_cold the ota deck on the patched copy found no operating point (gmin and source
+stepping failed in every ac analysis, then the transient operating point stopped with timestep too
+small), so the row had an error there instead of a failure, and signoff counted no catch. The
+fault stays as it is, listed on signoff/pending. The ota bench itself did not change, so the
+operating point is lost through the patched network alone; where its floating node comes from was
+not examined.
+
 Model results
 ~~~~~~~~~~~~~
 

@@ -1,0 +1,541 @@
+godeltahybrid datasheet
+=======================
+
+godeltahybrid is a hard macro for IHP SG13G2 that digitises droop and current-sense voltages for a
+processor's power-management telemetry. It is a second-order hybrid sigma-delta modulator clocked
+at 10 MHz, with a sinc2 decimator by 64 that gives one 24-bit result every 6.4 us. It runs on
+sg13_lv devices from 1.08 to 1.32 V over 0 to 100 C and powers down between bursts.
+
+Each of the two stages is a hybrid integrator. A bottom-plate switched-capacitor integrator holds
+the stage's analog state, and an overload estimator predicts its next output from the held output
+and the stage input. When that output would leave ±Vref (0.3 V differential), the estimator takes
+2 Vref out of the analog integrator through its correction capacitors and adds the same amount to
+a digital integrator that replicates the stage. The analog swing therefore stays near ±Vref for
+any input within full scale, while the sum of the analog and digital states behaves as a plain
+second-order loop. The modulator's output feeds back to the digital integrators only, so the macro
+has no multibit DAC. The digital integrators' leak, gain and inter-stage coefficients are pins, so
+that a calibration can match the digital path to the analog one.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+               VREFP VREFN VCM                      IREF        CLK        EN
+                 |     |    |                         |          |          |
+              +--v-----v----v-------------------+  +--v---+  +---v-----+   |
+    INP/INN ->| stage 1                          |  | bias |  | clockgen|   |
+              |  sc_network (Cs 7, Cd 16, Cf 8)  |  +------+  +---------+   |
+              |  ota, estimator comparators x2   |--A1--+                    |
+              +----------------------------------+      |                    |
+              +----------------------------------+      |                    |
+              | stage 2 (the same cell)          |<-----+                    |
+              +----------------------------------+--A2--> quantizer          |
+                    | E1HI E1LO E2HI E2LO            Q |                     |
+              +-----v----------------------------------v---------------------v-+
+              | digital_path: enable and reset sequencer, hybrid digital         |
+              | integrators (ALPHA_D, BETA_D, GAMMA_D in Q1.15), sinc2 by 64     |
+              +------------------------------------------------------------------+
+                    PD, RST to the analog     Y[11:0]  RESULT[23:0]  VALID  READY
+
+The capacitors are the kit's cap_cmim in units of 50 fF. Cs samples the stage input, each half of
+Cd makes a correction from VREFN or VREFP, and Cf is the integrating capacitor. The amplifier is a
+folded-cascode fully differential OTA with NMOS gain boosters and switched-capacitor common-mode
+feedback. The estimator comparators and the quantizer are StrongARM latches. The bias generator
+derives every current from IREF, has a start-up leg and produces the sampling common mode VCMI.
+The clock generator makes the non-overlapping phases from CLK with the kit's standard cells.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA, VSS
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - VDDD
+     - supply
+     - digital path supply, same range
+   * - INP, INN
+     - input
+     - differential input about VCM, full scale ±0.6 V
+   * - VREFP, VREFN
+     - input
+     - VCM ± 0.15 V, so Vref is 0.3 V differential
+   * - VCM
+     - input
+     - 0.55 V, input and output common mode
+   * - IREF
+     - input
+     - 10 uA bias reference flowing into the pin
+   * - CLK
+     - input
+     - 10 MHz, 50% duty cycle; CLK high is the sampling phase
+   * - EN
+     - input
+     - enable, asynchronous; low powers the macro down and clears the digital state
+   * - ALPHA_D1, BETA_D1, ALPHA_D2, BETA_D2, GAMMA_D
+     - input [15:0]
+     - digital integrator coefficients, unsigned Q1.15 (0x8000 is one)
+   * - Y
+     - output [11:0]
+     - modulator word, two's complement, 6 fraction bits of an LSB (0.15 V)
+   * - RESULT
+     - output [23:0]
+     - sinc2 result, two's complement, 18 fraction bits of an LSB, referred to the input
+   * - VALID
+     - output
+     - one-cycle strobe when RESULT changes
+   * - READY
+     - output
+     - conversion running
+
+Operation
+---------
+
+Enable and reset
+~~~~~~~~~~~~~~~~
+
+EN high releases the analog power-down at once. The bias and the amplifiers start, and the phases
+run, while both analog integrators and the digital state are held in reset. Reset is released
+synchronously on the twelfth CLK rise after the first rise that samples EN high, and READY rises
+with it. The twelve cycles refresh the common-mode feedback capacitors while the outputs are held,
+so the integrators start from their final common mode. The specification allows at most 2 us from
+EN to a settled bias and settled output common modes.
+
+Conversion
+~~~~~~~~~~
+
+The input is sampled on Cs while CLK is high and integrated while CLK is low. The estimator
+comparators decide at the end of the sampling phase, and their decisions and the quantizer's are
+registered by the digital path on the next CLK rise. Y is updated every cycle. The sinc2 decimator
+averages Y over two periods of 64 cycles, so the first RESULT after the release of reset appears
+128 cycles later, and a new one every 64 cycles after that. VALID is high for one cycle with each
+new RESULT and is best sampled on the falling edge of CLK. RESULT is scaled by 8/7 in the decimator
+to refer it to the input, and the input voltage is RESULT × 0.15 V / 2^18.
+
+Power-down
+~~~~~~~~~~
+
+EN low asserts power-down and reset asynchronously, even with CLK stopped. The bias and both
+amplifiers turn off, the phases stop, the integrating capacitors are tied to the common-mode
+levels, and the digital state is cleared in the same instant. The next enable starts a new
+conversion from a cleared state.
+
+Coefficients and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ALPHA_D1 and ALPHA_D2 set the leak of the digital integrators and should equal the leak of the
+analog integrators, BETA_D1 and BETA_D2 their gain, and GAMMA_D the inter-stage gain, 0.875 by
+design (0x7000). The legal ranges are 0.95 to 1 for ALPHA_D, 0.9 to 1.1 for BETA_D and 0.8 to 0.95
+for GAMMA_D. Each pin acts within a window a little wider than its legal range (ALPHA_D 0.9375
+to 1.0625, BETA_D 0.875 to 1.125, GAMMA_D 0.75 to 1), and a value beyond the window acts as its
+edge. The digital integrators saturate, so the output never wraps around.
+
+With every coefficient at one and GAMMA_D at 0.875, the DC result equals the input. A mismatch
+between the digital and analog integrators of stage 1 leaks the estimator's corrections into the
+band unshaped, so the noise floor depends on calibrating ALPHA_D1 and BETA_D1 above all.
+
+The coefficients are calibrated off line with the real-number model of the macro, whose
+parameters come from simulations of the amplifier and of the first stage's charge transfer at
+the same corner. An impulse of 0.6 V every eighth cycle is applied at the input. Its harmonics fall
+on nulls of the sinc2 filter, so the variance of the sinc2 results measures the in-band noise
+that a mismatch between the digital and the analog integrators leaks into the band. A
+steepest-descent search on the logarithm of that variance tunes ALPHA_D1, BETA_D1, ALPHA_D2 and
+BETA_D2 within their legal ranges, starting 2% below their matched values, as the method of
+"Hybrid ΣΔ Modulators With Adaptive Calibration" (section III-B) describes. GAMMA_D stays at
+0x7000. The calibrated ALPHA_D1 is below one, so the loop leaks and the DC gain falls by about
+2(1 - ALPHA_D1); the calibrated gain error is given below.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Condition
+   * - CLK frequency
+     - 10 MHz
+     - 50% duty cycle
+   * - EN to READY
+     - 12 CLK rises after the first rise that samples EN high
+     - EN changes at least 1 ns after a CLK rise
+   * - READY to the first VALID
+     - 128 CLK cycles
+     -
+   * - VALID period
+     - 64 CLK cycles (6.4 us)
+     -
+   * - EN low to PD, RST asserted and digital state cleared
+     - asynchronous
+     - also with CLK stopped
+
+Results
+-------
+
+Every figure below comes from one run of ``.ci/run`` on 2026-12-21 in a clean clone of commit
+203668a with an empty HOME, which ran ``signoff run`` on both configurations, unless a row names
+another run. In that run ``signoff/stage.toml`` ended SIGNOFF PASS (DRC, LVS and extraction of
+the drawn cells), and ``signoff/modulator.toml`` met all 22 rows and failed only its faults
+check, because the planted model fault found no operating point in one deck at ss_cold; that
+fault stands on signoff/pending. The source says what was simulated. "Extracted" rows simulate the drawn ota,
+sc_network and comparator with their extracted capacitance (layout/extract.tcl) and the bias and
+clock generators from their schematics; signoff prints these rows as met on the schematic because
+those two cells are not drawn. "Model" rows come from the real-number model, whose parameters the
+same bench takes from the ota and capacitor decks at its corner on the extracted cells. The
+mismatch rows ran 30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 14 10 10 10 10
+
+   * - Figure
+     - Limit
+     - Source
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sinc2 result error at +0.25 V, first conversion and after wake-up (% of FS)
+     - 0.5 max
+     - extracted
+     - 0.0921, 0.0904
+     - 0.0778, 0.0778
+     - 0.0638, 0.0916
+     - 0.1187, 0.1187
+   * - integrator swing, transient peak (V)
+     - 0.45 max
+     - extracted
+     - 0.332
+     - 0.323
+     - 0.331
+     - 0.320
+   * - model against transistors, first sinc2 result (% of FS)
+     - 0.2 max
+     - model, extracted
+     - 0.029
+     - 0.072
+     - 0.086
+     - 0.032
+   * - OTA DC gain with integrator load (dB)
+     - 60 min
+     - extracted
+     - 66.7
+     - 65.7
+     - 63.3
+     - 64.8
+   * - OTA phase margin, worst of both phases and both stage loads (deg)
+     - 60 min
+     - extracted
+     - 80.4
+     - 80.7
+     - 87.0
+     - 77.5
+   * - common-mode feedback phase margin (deg)
+     - 45 min
+     - extracted
+     - 84.0
+     - 78.3
+     - 83.3
+     - 85.7
+   * - OTA 0.1% settling from the start of phi2 (ns)
+     - 40 max
+     - extracted
+     - 27.2
+     - 30.7
+     - 35.7
+     - 29.1
+   * - estimator decision 1 mV beyond the trip point (ns)
+     - 3 max
+     - extracted
+     - 1.44
+     - 2.11
+     - 2.29
+     - 1.18
+   * - wake-up from EN, bias within 1% and common modes within 10 mV (us)
+     - 2 max
+     - extracted
+     - 0.91
+     - 0.80
+     - 0.90
+     - 1.33
+   * - active VDDA current (uA)
+     - 800 max at tt
+     - extracted
+     - 636
+     - 608
+     - 623
+     - 669
+   * - power-down VDDA current (uA)
+     - 5 max at ff_hot
+     - extracted
+     - 0.18
+     - 0.13
+     - 0.31
+     - 2.66
+   * - bias current error 100 us after a supply ramp (%)
+     - 1 max
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first OTA input offset, mean and 3 sigma (mV)
+     - ±12
+     - extracted
+     - -4.40 to 4.37
+     -
+     -
+     -
+   * - high estimator comparator offset at the estimator input, mean and 3 sigma (mV)
+     - ±40
+     - extracted
+     - -29.2 to 31.7
+     -
+     -
+     -
+   * - low estimator comparator offset, mean and 3 sigma (mV)
+     - ±40
+     - extracted
+     - -34.2 to 25.7
+     -
+     -
+     -
+   * - peak SQNDR at OSR 64 after calibration, thermal noise excluded (dB)
+     - 72 min (78 stretch)
+     - model
+     - 86.11
+     - 87.05
+     - 84.62
+     - 86.15
+   * - SQNDR before calibration, pins 2% low (dB)
+     -
+     - model
+     - 58.28
+     - 58.60
+     - 58.27
+     - 58.36
+   * - in-band input noise, an estimate from .noise (uV rms)
+     - 60 max (stretch)
+     - extracted
+     - 441.8
+     - 299.3
+     - 348.9
+     - 587.8
+   * - logic bench failures, reset test unknown outputs (count)
+     - 0 max
+     - RTL
+     - 0, 0
+     -
+     -
+     -
+   * - routed digital path: worst setup and hold slack at the slow and fast corners with a 5% derate (ns), violations
+     - 0 min, 0 min, 0 max
+     - stock flow
+     - 23.141, 0.190, 0
+     -
+     -
+     -
+
+The input noise estimate is dominated by the first OTA's flicker noise and misses the stretch
+row, which gates nothing. The quantizer decides in 1.1 to 2.0 ns at 1 mV and is due only at the
+next CLK rise.
+
+Further characteristics
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (source)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Run
+   * - DC gain error with the calibrated pins, % (model)
+     - -0.419
+     - -0.451
+     - -0.490
+     - -0.432
+     - CI run above
+   * - calibrated ALPHA_D1, BETA_D1 (model)
+     - 32712, 32727
+     - 32708, 33033
+     - 32705, 32264
+     - 32709, 32452
+     - CI run above
+   * - calibrated ALPHA_D2, BETA_D2 (model)
+     - 32294, 32586
+     - 32753, 30540
+     - 32397, 31298
+     - 32674, 31470
+     - CI run above
+   * - VDDA power converting, mW
+     - 0.763
+     - 0.656
+     - 0.673
+     - 0.883
+     - CI run above
+   * - first stage offset at the input, no mismatch (capacitor bench), mV
+     - -0.39
+     - -0.34
+     - -0.31
+     - -0.49
+     - CI run above, model bench
+
+With the pins at one the DC result is exact to within the first stage's offset and the OTA's
+finite gain, and the error stays below 0.12% of full scale from -0.66 to +0.66 V in the model.
+Calibration lowers ALPHA_D1 to the analog leak (about 0.998), and the loop then loses 2(1 -
+ALPHA_D1) of its DC gain, so a user who needs the DC accuracy of the transistor rows keeps
+ALPHA_D1 at one and calibrates the other pins only.
+
+The OTA's input offset reaches the input multiplied by (Cs + Cd)/Cs = 23/7, because the top plates
+of Cs and Cd are reset to VCMI and meet the offset at the virtual ground in every phi2. With the
+30-sample spread of the offset bench (sigma 1.46 mV at tt) the input-referred offset of the
+modulator is therefore estimated at ±14.4 mV (3 sigma), plus the -0.4 mV above. This figure is a
+hand calculation from those two runs, and no conversion with mismatch was simulated.
+
+The digital path's power is not simulated: the conversion bench runs it in d_cosim.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - ota
+     - 25,414
+     - drawn, signoff/stage.toml
+   * - sc_network
+     - 78,704
+     - drawn, signoff/stage.toml
+   * - comparator
+     - 2,337
+     - drawn, signoff/stage.toml
+   * - bias
+     - 18,687
+     - drawn, signoff/stage.toml
+   * - digital path, 7,421 cells placed and routed
+     - 85,097
+     - stock flow, cell area with fill excluded
+   * - sum of two stages (ota, sc_network, two comparators each), the quantizer, bias and digital path
+     - about 323,700
+     - clock generator and top-level wiring not drawn
+
+CPU time of the benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+CPU time (user) of single ``signoff sim signoff/modulator.toml BENCH --corner C`` runs, measured
+with ``/usr/bin/time`` on a loaded 8-core machine. The conversion figures are for its two
+concurrent runs at reltol 5e-4, in a worktree that held commit 01fc11d with the narrowed digital
+path of commit 907858e, which is the circuit, RTL and deck options of commit 203668a before its
+conversion deck ran the model beside it (the capacitor and ota decks add about 8 CPU-minutes a
+corner). The block
+benches were measured on commit 1c6dbae, the model bench on the branch that added it, and the
+logic and flow benches on the branch that added the flow (design notes, CPU time by bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - conversion (CPU-minutes)
+     - 85.5
+     - 90.6
+     - 87.8
+     - 83.6
+   * - model, including its ota and capacitor decks (CPU-seconds)
+     - 564
+     - 547
+     - 499
+     - 581
+   * - ota (CPU-seconds)
+     - 95
+     - 112
+     - 93
+     - 110
+   * - comparator_timing (CPU-seconds)
+     - 78
+     - 62
+     - 69
+     - 59
+   * - noise (CPU-seconds)
+     - 14
+     - 16
+     - 8
+     - 11
+   * - startup (CPU-seconds)
+     - 8
+     - 6
+     - 7
+     - 7
+   * - comparator, 30 samples (CPU-seconds)
+     - 583
+     -
+     -
+     -
+   * - offset, 30 samples (CPU-seconds)
+     - 68
+     -
+     -
+     -
+   * - logic, reset test and logic bench (CPU-seconds)
+     - about 5
+     -
+     -
+     -
+   * - flow, slow and fast corners (CPU-minutes)
+     - 44.8
+     -
+     -
+     -
+
+The whole of ``.ci/run`` in the CI run above took 112.9 minutes on 8 cores and 581.4 CPU-minutes,
+against a budget of 200 CPU-minutes, which is not met.
+
+Plots
+-----
+
+The DC transfer, the spectra and the amplifier plots come from ``make plots`` on commit f3460f1,
+whose model bench ran at tt on the extracted cells. The wake-up plot comes from run (a) of the
+conversion bench at tt in the CI run above. ``scripts/plots.tcl`` draws every plot with gnuplot.
+
+.. figure:: transfer.png
+
+   DC transfer of the model at tt from -0.66 to +0.66 V, with the coefficients at one and with the
+   calibrated coefficients, and its error in % of full scale.
+
+.. figure:: spectrum.png
+
+   Spectrum of Y for a 0.3 V sine in the model at tt, with the pins 2% below their matched values
+   and after calibration. The dotted line is the band edge at OSR 64.
+
+.. figure:: ota.png
+
+   First OTA with its integrator load at tt: loop gain in both phases and phase in phi2, and the
+   output after a correction step from the start of phi2 (extracted cells).
+
+.. figure:: wake.png
+
+   Wake-up at tt on the extracted cells: bias branch current and both integrators' output common
+   modes after EN rises at 1.1 us.
+
+.. figure:: ../layout/core.png
+
+   Drawn cells: ota, sc_network, comparator and bias.

@@ -29,87 +29,35 @@ feedback goes to the digital integrators only. A sinc2 decimator by 64 gives one
 
 ## Results
 
-Since commit 9f59a83 every row of `signoff/modulator.toml` simulates the drawn ota, sc_network and
-comparator extracted by layout/extract.tcl (design notes, Whole circuit on the extracted cells).
-No whole run of `.ci/run` on those netlists has finished yet, so the table below still holds the
-schematic figures of the last whole run, and the extracted figures read so far follow it.
-
-The table's figures come from one run of `.ci/run` on 2026-12-21 in a clean clone of commit 1c6dbae with an
-empty HOME, which ran `signoff run` on both configurations: SIGNOFF OPEN for
-`signoff/modulator.toml`, whose only open rows are those of the model, the logic bench and the flow,
-and SIGNOFF PASS for `signoff/stage.toml`. Rows marked "schematic" simulate the xschem netlists with
-estimated wire loads; "extracted" rows simulate the drawn cells with their extracted capacitance.
-The estimated wiring of the drawn cells sits in the stage and modulator netlists, so the block
-benches that instantiate a cell directly (ota, comparator, offset) run without it on the
-schematic, and the extracted settling is the one to read.
-The mismatch rows ran 30 fixed-seed samples at tt.
+Every row of `signoff/modulator.toml` simulates the drawn ota, sc_network and comparator with their
+extracted capacitance (layout/extract.tcl), and the bias and clock generators from their
+schematics. The figures below come from one run of `.ci/run` on 2026-12-21 in a clean clone of
+commit 203668a with an empty HOME: `signoff run signoff/stage.toml` ended SIGNOFF PASS, and `signoff run signoff/modulator.toml` met all 22 rows and failed only its faults check, because the planted model fault found no operating point in one deck at ss_cold (now listed on `signoff/pending`, design notes, Planted fault of the model), so that run printed 162 passed, 1 failed. The full table, with every row at every corner and
+its source, is in the datasheet (doc/datasheet.rst, Results).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | schematic | 0.0121 | 0.0103 | 0.0200 | 0.0178 |
-| sinc2 result at +0.25 V input (V) | | schematic | 0.24993 | 0.24994 | 0.24988 | 0.25011 |
-| integrator swing, transient peak (V) | 0.45 max | schematic | 0.362 | 0.336 | 0.342 | 0.358 |
-| OTA DC gain (dB) | 60 min | schematic | 66.7 | 65.7 | 63.3 | 64.8 |
+| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | extracted | 0.0921, 0.0904 | 0.0778, 0.0778 | 0.0638, 0.0916 | 0.1187, 0.1187 |
+| integrator swing, transient peak (V) | 0.45 max | extracted | 0.332 | 0.323 | 0.331 | 0.320 |
+| model against transistors (% of FS) | 0.2 max | model, extracted | 0.029 | 0.072 | 0.086 | 0.032 |
 | OTA DC gain (dB) | 60 min | extracted | 66.7 | 65.7 | 63.3 | 64.8 |
-| OTA phase margin, worst of both phases and both stage loads (deg) | 60 min | schematic | 73.7 | 76.0 | 77.6 | 72.2 |
-| OTA phase margin (deg) | 60 min | extracted | 80.2 | 80.1 | 86.7 | 77.2 |
-| CMFB phase margin (deg) | 45 min | schematic | 79.6 | 74.5 | 79.1 | 81.3 |
-| OTA 0.1% settling (ns) | 40 max | schematic | 18.8 | 22.6 | 26.5 | 18.5 |
-| OTA 0.1% settling (ns) | 40 max | extracted | 27.0 | 30.5 | 35.4 | 28.9 |
-| estimator decision at 1 mV (ns) | 3 max (own row) | schematic | 1.55 | 2.12 | 2.29 | 1.31 |
-| quantizer decision at 1 mV (ns) | | schematic | 1.26 | 1.79 | 1.98 | 1.06 |
-| wake-up from EN (us) | 2 max | schematic | 0.91 | 0.77 | 0.86 | 1.35 |
-| active VDDA current (uA) | 800 max at tt | schematic | 626 | 600 | 616 | 657 |
-| power-down VDDA current (uA) | 5 max at ff_hot | schematic | 0.18 | 0.12 | 0.29 | 2.59 |
+| OTA phase margin (deg) | 60 min | extracted | 80.4 | 80.7 | 87.0 | 77.5 |
+| CMFB phase margin (deg) | 45 min | extracted | 84.0 | 78.3 | 83.3 | 85.7 |
+| OTA 0.1% settling (ns) | 40 max | extracted | 27.2 | 30.7 | 35.7 | 29.1 |
+| estimator decision at 1 mV (ns) | 3 max (own row) | extracted | 1.44 | 2.11 | 2.29 | 1.18 |
+| wake-up from EN (us) | 2 max | extracted | 0.91 | 0.80 | 0.90 | 1.33 |
+| active VDDA current (uA) | 800 max at tt | extracted | 636 | 608 | 623 | 669 |
+| power-down VDDA current (uA) | 5 max at ff_hot | extracted | 0.18 | 0.13 | 0.31 | 2.66 |
 | bias current error after a 100 us ramp (%) | 1 max | schematic | 0 | 0 | 0 | 0 |
-| first OTA offset, mean and 3 sigma (mV) | ±12 | schematic | -4.89 to 4.82 | | | |
-| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | schematic | -13.5 to 12.5 | | | |
-| low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | schematic | -20.2 to 24.4 | | | |
-| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | schematic | 483 | 343 | 397 | 638 |
-| unknown outputs after reset (count) | 0 max | RTL in Icarus | 0 | | | |
-| routed digital path, worst setup slack at slow and fast, 5% derate (ns) | 0 min | stock flow | 23.141 (slow) | | | |
-| routed digital path, worst hold slack at slow and fast, 5% derate (ns) | 0 min | stock flow | 0.190 (fast) | | | |
-| routed digital path, violations (count) | 0 max | stock flow | 0 | | | |
+| first OTA offset, mean and 3 sigma (mV) | ±12 | extracted | -4.40 to 4.37 | | | |
+| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.2 to 31.7 | | | |
+| low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | extracted | -34.2 to 25.7 | | | |
+| peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 86.11 | 87.05 | 84.62 | 86.15 |
+| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 441.8 | 299.3 | 348.9 | 587.8 |
+| logic bench failures and reset test unknown outputs | 0 max | RTL | 0 and 0 | | | |
+| routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.141, 0.190, 0 | | | |
 
-Extracted, with the netlists of layout/extract.tcl, in single `signoff sim signoff/modulator.toml
-BENCH --corner tt,ss_cold,ss_hot,ff_hot` runs on the final netlists before the merge (tt, ss_cold,
-ss_hot, ff_hot): the estimator decision at 1 mV takes 1.44, 2.11, 2.29 and 1.18 ns (limit 3), with
-trip points of -5.1 and 1.9 mV at tt; the OTA with the extracted array reads a DC gain of 63.3
-dB or more, a phase margin of 77.5 degrees or more, a CMFB phase margin of 78.3 degrees or more,
-and settles in 27.2 ns at tt and 35.7 ns at ss_hot (limit 40). The conversion on these netlists
-has run whole only in the CI run that this commit starts; on the first merged netlists it read
--0.092, -0.090, -0.076 to -0.090 and -0.120% of FS (limit 0.5) at tt, ss_cold, ss_hot and
-ff_hot.
-
-The paragraph below describes the state before these netlists.
-Only the OTA's settling is judged on the extracted cells (`signoff/stage.toml`); the extracted gain
-and phase margin are printed by the same runs. The other rows still simulate the schematics,
-because on the extracted cells the estimator comparator decides in 3.13 ns at ss_hot, after a
-second, tighter drawing. The first drawing of the array lost 1.1% of the input charge, and the
-conversion at tt read 0.24684 V (0.53% of FS). The array's top-plate tracks now run between VSS
-shields, and the capacitor bench then reads -0.034% at tt, but the conversion has not been run
-extracted again. Both stand on `signoff/pending` and are described in the design notes (Drawn
-core). The extracted figures in the table come from the CI run, before the shields and the
-redrawn comparator; with them, `signoff run signoff/stage.toml` in a clean clone of commit 8222478 ended SIGNOFF PASS
-with settling of 27.6, 31.0, 36.1 and 29.5 ns at tt, ss_cold, ss_hot and ff_hot. The
-input noise is dominated by the amplifier's flicker noise and misses the stretch row, which gates
-nothing.
-
-That CI run took 54.4 minutes on 8 cores and 299.8 CPU-minutes (user time), against 200. An
-extracted conversion at tt ran on the same machine for its first 35 minutes. Each conversion corner
-takes about 70 CPU-minutes for its two concurrent runs. The other benches, in CPU seconds at
-tt, ss_cold, ss_hot and ff_hot, measured with `/usr/bin/time` on single `signoff sim` runs in the
-same clone (design notes, Simulation time):
-
-| Bench | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| ota | 95 | 112 | 93 | 110 |
-| comparator_timing | 78 | 62 | 69 | 59 |
-| noise | 14 | 16 | 8 | 11 |
-| startup | 8 | 6 | 7 | 7 |
-| comparator, 30 samples | 583 | | | |
-| offset, 30 samples | 68 | | | |
-| capacitor (outside CI) | 312 | 357 | 279 | 285 |
+That run took 112.9 minutes on 8 cores and 581.4 CPU-minutes (user time), against 200 CPU-minutes and the 30 minutes that CI aims at, with a conversion and a model run of this repository beside it for about an hour. The conversion takes 84 to 91 CPU-minutes a corner for its two runs at reltol 5e-4, the model bench about 10, the flow 45, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time).
 
 ![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
 
@@ -126,18 +74,13 @@ The model bench simulates the ota deck and the capacitor bench's circuit at its 
 real-number model of both stages from their figures, and runs it with the digital path RTL
 (design notes, Real-number model). The pins start 2% below their matched values, and a
 steepest-descent search on the in-band noise of an impulse train calibrates them. Thermal noise is
-excluded. Figures from `signoff sim signoff/modulator.toml model --corner CORNER`, one corner at a
-time, on the extracted ota, sc_network and comparator:
+excluded. The figures come from the same CI run:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 86.65 | 83.74 | 87.04 | 85.12 |
-| SQNDR before calibration (dB) | | 58.53 | 58.60 | 58.13 | 57.96 |
-| DC gain error with the calibrated pins (%) | | -0.427 | -0.318 | -0.523 | -0.479 |
-| CPU seconds of the bench | | 564 | 547 | 499 | 581 |
-
-The reset test and flow rows above come from single runs of `signoff sim signoff/modulator.toml
-logic --corner tt` and `signoff sim signoff/modulator.toml flow --corner tt`, not from a CI run.
+| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 86.11 | 87.05 | 84.62 | 86.15 |
+| SQNDR before calibration (dB) | | 58.28 | 58.60 | 58.27 | 58.36 |
+| DC gain error with the calibrated pins (%) | | -0.419 | -0.451 | -0.490 | -0.432 |
 
 ### Digital path
 
