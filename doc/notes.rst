@@ -514,11 +514,15 @@ netlists unless said otherwise:
   typical passives the bench ran through; at ff, 1.08 V, 100 C with bcs passives it found no
   operating point (gmin, source and transient stepping failed) and stopped. With the earlier 1 TOhm
   shunt and gmin stepping first, that crossing ran and ss, 0 C with typical passives found no
-  operating point. This miss stands on signoff/pending (crossing_ota_ff_hot_low). The ota was not
-  run extracted at ss, 100 C with bcs passives or at ff, 1.32 V, 100 C with wcs passives.
+  operating point. This miss stands on signoff/pending (crossing_ota_ff_hot_low). Later single
+  runs on the netlists of commit c572e65 met every ota row at ss, 100 C with bcs passives (gain
+  62.4 dB, phase margin 86.8 degrees, settling 33.0 ns) and at ff, 1.32 V, 100 C with wcs passives
+  (65.7 dB, 77.0 degrees, 31.6 ns).
 - ``make crossings`` on the first merged netlists, stopped after 13 runs: the capacitor bench read
-  gain errors of -0.049 and -0.050% at ss, 0 C and ss, 100 C with typical passives; its other
-  crossings were not run extracted.
+  gain errors of -0.049 and -0.050% at ss, 0 C and ss, 100 C with typical passives. Single runs on
+  the netlists of commit c572e65 read -0.058% (ss, 0 C, bcs), -0.057% (ss, 100 C, bcs), -0.015%
+  (ff, 1.32 V, 100 C, wcs) and -0.066% (ff, 1.08 V, 100 C) at reltol 1e-3, with offsets of -0.28
+  to -0.53 mV.
 
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
 stand.
