@@ -150,9 +150,9 @@ module logic_bench;
   // Y is then held within a quarter LSB of the reference, which still tells a clip from a wrap.
   function automatic real rounding_bound();
     real sources[3], bound = 0.0, tail = 0.0;
-    real alpha1 = reference.window(alpha_d1, 32768, 12), beta1 = reference.window(beta_d1, 32768, 13);
-    real alpha2 = reference.window(alpha_d2, 32768, 12), beta2 = reference.window(beta_d2, 32768, 13);
-    real gamma = reference.window(gamma_d, 28672, 13);
+    real alpha1 = reference.alpha(alpha_d1), beta1 = reference.beta(beta_d1);
+    real alpha2 = reference.alpha(alpha_d2), beta2 = reference.beta(beta_d2);
+    real gamma = reference.gamma_of(gamma_d);
 
     // Each step of d1 rounds once and drops state bits worth half its LSB. Each step of d2 does
     // the same and drops drive bits worth another half, and takes gamma times d1 with an error of

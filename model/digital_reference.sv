@@ -56,6 +56,18 @@ module digital_reference #(
     return real'(nominal + distance) / 32768.0;
   endfunction
 
+  function automatic real alpha(input logic [15:0] pin);
+    return window(pin, 32768, 12);
+  endfunction
+
+  function automatic real beta(input logic [15:0] pin);
+    return window(pin, 32768, 13);
+  endfunction
+
+  function automatic real gamma_of(input logic [15:0] pin);
+    return window(pin, 28672, 13);
+  endfunction
+
   function automatic real limit(input real value, input real minimum, input real maximum);
     return value > maximum ? maximum : value < minimum ? minimum : value;
   endfunction
@@ -88,11 +100,11 @@ module digital_reference #(
     end else begin
       real alpha1, beta1, alpha2, beta2, gamma, e1, e2, d1_last;
 
-      alpha1 = window(alpha_d1, 32768, 12);
-      beta1 = window(beta_d1, 32768, 13);
-      alpha2 = window(alpha_d2, 32768, 12);
-      beta2 = window(beta_d2, 32768, 13);
-      gamma = window(gamma_d, 28672, 13);
+      alpha1 = alpha(alpha_d1);
+      beta1 = beta(beta_d1);
+      alpha2 = alpha(alpha_d2);
+      beta2 = beta(beta_d2);
+      gamma = gamma_of(gamma_d);
       e1 = real'(int'(e1_hi) - int'(e1_lo));
       e2 = real'(int'(e2_hi) - int'(e2_lo));
 
