@@ -1284,6 +1284,13 @@ fault stays as it is, listed on signoff/pending. The ota bench itself did not ch
 operating point is lost through the patched network alone; where its floating node comes from was
 not examined.
 
+The CI run of commit 1c2c29a, whose extracted netlists are sorted and rounded (Timestep too small),
+caught the fault: its faults check passed 4 of 5 items, and the one failure was that nothing
+failed any more under the pending row of this fault (read from the run's printed summary; the
+fault run's own values were not printed there). The row is off signoff/pending. The ss_cold stop of the earlier run thus followed the
+unsorted capacitor order of that build, as run b's stop did; the ota deck's operating point on
+the patched copy was not examined further.
+
 Model results
 ~~~~~~~~~~~~~
 
