@@ -969,18 +969,19 @@ Digital path through the stock flow
 flow/flow.tcl runs the stock ORFS flow (platform ihp-sg13g2) on the digital path into build/flow,
 from synthesis to the filled and routed layout, and stops before the stock LVS step, which fails as
 installed. flow/config.mk repairs the slow and fast corners (CORNERS = slow fast) with 0.2 ns of
-hold margin, builds the clock tree in clusters of at most 8 sinks with buffers every 100 um, puts
-the routing tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5), reduces
-the global routing capacity by 30% and places fill cells without decap. flow/digital_path.sdc
-gives a 10 MHz clock, a 5% early and late derate, and input delays of 2 to 60 ns on the decisions,
-which the estimator and quantizer latches set late in phi2 and clear after the phi1 non-overlap.
-The coefficient pins are timed as inputs from a register on the same clock, and EN is a false
-path, since it is synchronised inside.
+hold margin, places every cell with one free site either side, builds the clock tree in clusters of
+at most 8 sinks with buffers every 100 um, puts the routing tracks on the cells' grid (0.48 um in
+x, 0.42 um in y on Metal1 to Metal5), reduces the global routing capacity by 30% (by 80% on
+Metal2) and places fill cells without decap. flow/digital_path.sdc gives a 10 MHz clock, a 5% early
+and late derate, and input delays of 2 to 60 ns on the decisions, which the estimator and quantizer
+latches set late in phi2 and clear after the phi1 non-overlap. The coefficient pins are timed as
+inputs from a register on the same clock, and EN is a false path, since it is synchronised inside.
 
 After the flow the script times 6_final.odb with the flow's extracted parasitics and the SDC at
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and adds up the violations that
 the flow counts: routing DRC and antenna nets after detailed routing, and slew, capacitance and
-fanout in the final report. The bench ``flow`` prints the worst of both corners.
+fanout in the final report. The bench ``flow`` prints the worst of both corners. The figures below
+come from the first attempt at the flow's time limit (Flow time).
 
 .. list-table::
    :header-rows: 1
@@ -989,33 +990,102 @@ fanout in the final report. The bench ``flow`` prints the worst of both corners.
      - Slow
      - Fast
    * - setup slack (ns)
-     - 23.141
-     - 33.308
+     - 23.228
+     - 33.337
    * - hold slack (ns)
-     - 0.460
-     - 0.190
+     - 0.464
+     - 0.192
 
-The routed block holds 7,421 standard cells (fill excluded) of 85,097 um2 in a core of 264,772
+The routed block holds 7,418 standard cells (fill excluded) of 85,041 um2 in a core of 264,772
 um2 (32% utilisation, die 550.8 um square), with no violation. The flow's synthesis gave 6,943
 cells of 79,794 um2 with ABC's area script. The first, wide path gave 17,964 cells of 184,597 um2
 after synthesis with the speed script, and that run was stopped in detailed routing after 22
 minutes.
 
-``signoff sim signoff/modulator.toml flow --corner tt`` took 25.1 minutes and 44.8 CPU-minutes
-(2,641 s user, 47 s system, measured with /usr/bin/time) on two threads, on the 8-core machine
-with a load of 8 to 10, against the plan's 10 minutes. Detailed routing took 36 CPU-minutes (19.4
-minutes) of it. Its first three passes cost 6 to 7 CPU-minutes each (1,471, 501 and 461
-violations, mostly Metal2 shorts and spacing at the cell pins) before it converged in the seventh,
-and the repair of one antenna net then routed again. Each pin access costs 3 CPU-minutes, and the
-flow accesses the pins three times (global routing, detailed routing, antenna repair). Everything
-up to global routing took 3.5 CPU-minutes. A first run of the narrow path at 45% utilisation and
-placement density 0.6 had 1,140 and 578 violations in its first two passes and was stopped. The
-run at 30% and 0.45 did not route faster, and fewer cells are the lever left. The time stands on
-signoff/pending. The bench adds these 45 CPU-minutes to a CI run.
-
 OpenSTA crashed in sta::max_fanout_violation_count in a session that read only the final database,
 the Liberty files and the SDC, and rsz::design_area returned square metres there, so the counts and
 the area are read from the flow's own metrics instead.
+
+Flow time
+~~~~~~~~~
+
+The flow must finish in 10 minutes on two threads. Before the changes below, ``signoff sim
+signoff/modulator.toml flow --corner tt`` took 25.1 minutes and 44.8 CPU-minutes (2,641 s user, 47
+s system, measured with /usr/bin/time) on the 8-core machine with a load of 8 to 10. Detailed
+routing took 36 CPU-minutes (19.4 minutes) of it. Its first three passes cost 6 to 7 CPU-minutes
+each (1,471, 501 and 461 violations, mostly Metal2 shorts and spacing at the cell pins) before it
+converged in the seventh, and the repair of one antenna net then routed again. Each pin access cost
+3 CPU-minutes, and the flow accessed the pins three times (global routing, detailed routing,
+antenna repair). Everything up to global routing took 3.5 CPU-minutes. A run of the narrow path at
+45% utilisation and placement density 0.6 had 1,140 and 578 violations in its first two passes and
+was stopped, and a run at 30% and 0.45 did not route faster.
+
+Partial runs found the causes. They ran ORFS with flow/config.mk into build/probe up to global
+routing, or global routing alone on the saved clock tree, and then ``detailed_route`` for a few
+passes on the routed database, one run at a time on two threads with the flow's seeds. On the flow
+as it was they gave the same 1,471 and 501 violations in the first two passes. Global routing had
+put 12,393 of its 26,745 units of demand on Metal2 and only 376 and 176 on Metal4 and Metal5, so
+detailed routing laid 94,560 um of its 196,436 um of wire on Metal2, the layer of every pin via. Of
+the first pass's violations, 955 were Metal2 spacing and shorts, and those looked at in detail lay
+on the Metal2 track of a cell pin, between the pin's net and another net's wire. sg13g2_a22oi_1,
+whose five signal pins take five neighbouring Metal2 tracks with A1 and B2 on the same one, is 272
+of the 7,420 cells, and 157 of the 501 violations left after the second pass lay inside it. A pin
+access run on its own spent 74 of its 89 seconds (wall time) on the rows of abutting cells (4,300
+groups), in which the access patterns of every two neighbours are checked against each other.
+
+Neither the tracks nor the 30% capacity reduction was the cause. The tracks follow the tech LEF
+pitches (0.42 um on the horizontal Metal1, Metal3 and Metal5, 0.48 um on the vertical Metal2 and
+Metal4), the rows start on them (at 17.76 and 18.90 um, 37 and 45 pitches), and pin access found an
+access point for every pin with 82 unique instances. The platform's own make_tracks.tcl sets the
+Metal2 and Metal4 tracks 0.42 um apart, off the 0.48 um sites. A partial run with them (MAKE_TRACKS
+empty) and both changes below had 1,255 unique instances, and its pin access in global routing took
+491 CPU-seconds against 36 with the flow's tracks, so it was not routed further. Global routing
+ended with no overflow on any layer, so the reduction never bound, and it was left as it was.
+
+The flow now keeps 80% of Metal2 out of global routing (flow/fastroute.tcl), which moves the long
+vertical runs up to Metal4, and pads every cell with one free site either side in global and
+detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT). The
+padding keeps the pin vias of neighbours apart, and since no two cells abut, each cell is a group
+of its own in pin access and no pairs are checked. The core, the corners, the margins, the SDC and
+the checks of flow.tcl are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Partial run
+     - Pin access in detailed routing (CPU-s)
+     - Violations after each pass
+     - CPU time of each pass (s)
+   * - flow as it was
+     - 156
+     - 1,471, 501
+     - 318, 296
+   * - 80% of Metal2 kept out (load about 9)
+     - 190
+     - 823, 134
+     - 170, 199
+   * - 80% of Metal2 kept out, cells padded
+     - 27
+     - 782, 95, 59, 0
+     - 181, 197, 72, 2
+
+With Metal2 kept out, global routing put 5,746 units on Metal2 and 6,832 on Metal4, and the first
+pass had 55 Metal2 shorts instead of 470. The padding took pin access from 4,300 groups to 7,418
+and from 156 to 27 CPU-seconds, and it made the routed wire longer (222,734 um after the first pass
+against 196,436 um).
+
+The first attempt at the time limit ran the bench with both changes. It took 6.96 minutes (6:57.8)
+and 11.5 CPU-minutes (654.9 s user, 35.4 s system, measured with /usr/bin/time) on two threads,
+with a load of about 7 on the 8 cores, and printed setup slack 23.228 ns, hold slack 0.192 ns and 0
+violations. Detailed routing took 415 CPU-seconds (3.6 minutes) in four passes, with 782, 95, 59
+and 0 violations as in the partial run, and found no antenna violation, so nothing was routed
+again. Global routing took 58 CPU-seconds and everything before it 1.9 CPU-minutes (user and system
+time from the logs of ORFS). No second or third attempt was needed.
+
+A partial run up to the clock tree with REMOVE_ABC_BUFFERS = 1 removed the 385 buffers that ABC had
+put in, but the fanout repair then put in 420 buffers instead of 265, and the block held 7,190
+cells of 80,073 um2 after the clock tree against 7,418 cells of 85,041 um2. The variable is
+deprecated in this ORFS and saves 3% of the cells, so it was left out and that run was not routed.
 
 Bias
 ----

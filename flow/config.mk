@@ -18,6 +18,11 @@ export PLACE_DENSITY = 0.45
 export GPL_TIMING_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# one free site either side of each cell keeps the pin vias of neighbours apart, and makes each
+# cell a group of its own in pin access, which then checks no pairs of access patterns
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # both corners repaired, with hold margin for the derate
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.2
