@@ -1026,12 +1026,12 @@ passes on the routed database, one run at a time on two threads with the flow's 
 as it was they gave the same 1,471 and 501 violations in the first two passes. Global routing had
 put 12,393 of its 26,745 units of demand on Metal2 and only 376 and 176 on Metal4 and Metal5, so
 detailed routing laid 94,560 um of its 196,436 um of wire on Metal2, the layer of every pin via. Of
-the first pass's violations, 955 were Metal2 spacing and shorts, and those looked at in detail lay
-on the Metal2 track of a cell pin, between the pin's net and another net's wire. sg13g2_a22oi_1,
-whose five signal pins take five neighbouring Metal2 tracks with A1 and B2 on the same one, is 272
-of the 7,420 cells, and 157 of the 501 violations left after the second pass lay inside it. A pin
-access run on its own spent 74 of its 89 seconds (wall time) on the rows of abutting cells (4,300
-groups), in which the access patterns of every two neighbours are checked against each other.
+the first pass's violations, 955 were Metal2 spacing and shorts, and the few looked at in detail
+lay on the Metal2 track of a cell pin, between two nets. sg13g2_a22oi_1, whose five signal pins
+take five neighbouring Metal2 tracks and whose A1 reaches the track of B2 as well, is 272 of the
+7,420 cells, and 157 of the 501 violations left after the second pass lay inside it. A pin access
+run on its own spent 74 of its 89 seconds (wall time) on the rows of abutting cells (4,300 groups),
+in which the access patterns of every two neighbours are checked against each other.
 
 Neither the tracks nor the 30% capacity reduction was the cause. The tracks follow the tech LEF
 pitches (0.42 um on the horizontal Metal1, Metal3 and Metal5, 0.48 um on the vertical Metal2 and
@@ -1080,7 +1080,12 @@ with a load of about 7 on the 8 cores, and printed setup slack 23.228 ns, hold s
 violations. Detailed routing took 415 CPU-seconds (3.6 minutes) in four passes, with 782, 95, 59
 and 0 violations as in the partial run, and found no antenna violation, so nothing was routed
 again. Global routing took 58 CPU-seconds and everything before it 1.9 CPU-minutes (user and system
-time from the logs of ORFS). No second or third attempt was needed.
+time from the logs of ORFS).
+
+The second attempt ran the bench again on commit 2408469, which holds both changes. It took 8.06
+minutes (8:03.8) and 13.3 CPU-minutes (758.2 s user, 37.7 s system) with a load of 5 to 6.5, and
+gave the same figures, cells and passes. Detailed routing took 475 CPU-seconds (4.1 minutes) of
+it. No third attempt was run.
 
 A partial run up to the clock tree with REMOVE_ABC_BUFFERS = 1 removed the 385 buffers that ABC had
 put in, but the fanout repair then put in 420 buffers instead of 265, and the block held 7,190
