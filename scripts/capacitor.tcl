@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] charge_fit.tcl]
 
 namespace eval capacitor {
     variable input_v 0.25
-    variable cycles 16
+    variable cycles 8
     variable release 4
     variable nominal_gain 0.875
     variable correction_v 0.6
