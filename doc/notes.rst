@@ -354,6 +354,48 @@ eight conversion runs took 35 to 45 minutes each by ngspice's own clock, on a ma
 about ten processes. The comparator's 30 samples cost more than before because its
 search now takes steps of at most 0.2 ns through each decision.
 
+CPU time of the whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole of ``.ci/run`` must stay under 200 CPU-minutes. The run of commit 203668a, the first with
+the extracted cells, the model, the logic benches and the flow, took 581.4. The conversion bench
+is most of it. On the build of commit af1df18, ``signoff sim signoff/modulator.toml conversion
+--corner tt`` took 89.1 CPU-minutes (5,334 s user, 14 s system, 43.5 minutes, with a load of about
+8 on the 8 cores). ngspice's own clock gave 2,300 s to run a, 2,589 s to run b and 454 s to the
+capacitor deck.
+
+The specification asks for the whole circuit on transistors at every corner, converting once
+before and once after a wake-up, and each conversion is 12 reset cycles and 128 sinc2 cycles. That
+is 1,120 cycles of the whole circuit at the four corners. Runs a and b above spent 4,889 s on 311
+cycles with the modulator enabled, 15.7 s a cycle, so these cycles alone cost about 290
+CPU-minutes at the sign-off tolerance, before any other bench. The lighter tolerances of the study
+above either stopped at ss_cold or changed decisions. The limit is out of reach with the
+conversion that the specification asks for, and cpu_time stays on signoff/pending with the figure
+of the last whole run. Three attempts cut what lies around the conversion.
+
+ngspice here is built with OpenMP and runs two threads unless told otherwise, and signoff sets
+OMP_NUM_THREADS=1 for every bench. Run b's first 3 us at tt took 569 CPU-seconds and 364 s with two
+threads, and 409 CPU-seconds and 410 s with one, so one thread is also the cheaper setting.
+
+- First attempt, the capacitor deck. The model and conversion benches each run it at every corner,
+  and the model fault runs the model bench again, so CI runs it 12 times. Eight cycles of each
+  polarity instead of 16 still give the fit 16 held outputs for its five unknowns, with three high
+  and three low corrections. At tt the capacitor bench took 214 CPU-seconds instead of 357, and its
+  figures moved by at most 5e-5 (input gain 0.87618 against 0.87613, corrections 0.60103 and
+  0.60100 V against 0.60098 and 0.60094 V, offset -0.389 against -0.391 mV). The model bench at tt
+  then took 406 CPU-seconds and read 87.45 dB, and at the four corners (``-j 4``, commit 02c55ea)
+  1,344 CPU-seconds in all, with 85.37 to 87.45 dB. This saves about 29 CPU-minutes a CI run and
+  is kept.
+- Second attempt, a largest step of 10 ns instead of 2 ns in the whole-circuit decks, which take
+  2 ns steps between the phase edges. Run b's first 3 us at tt, one thread, took 387 CPU-seconds
+  instead of 409, with 40,142 iterations instead of 41,709 and the same decisions (one event of
+  the digital path moved by 1 ps). In the whole conversion bench at tt, runs a and b took 2,240 and
+  2,537 s against 2,300 and 2,589 s, 2.3% less, but the capacitor deck (eight cycles a polarity)
+  stopped at 0.3 us with timestep too small at node vcm, so the bench gave no figure. The largest
+  step stays 2 ns.
+- Third attempt, the flow, whose detailed routing took 36 CPU-minutes (Digital path through the
+  stock flow, Flow time). It now takes 11.5 to 13.3 CPU-minutes.
+
 Timestep too small
 ------------------
 
