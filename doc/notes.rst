@@ -566,6 +566,24 @@ netlists unless said otherwise:
   (ff, 1.32 V, 100 C, wcs) and -0.066% (ff, 1.08 V, 100 C) at reltol 1e-3, with offsets of -0.28
   to -0.53 mV.
 
+The ota bench was run again on the sorted netlists (build of commit af1df18, ``signoff sim
+crossings/crossings.toml ota``, one crossing at a time). At ff, 1.08 V, 100 C with bcs passives it
+now met every row (gain 63.4 dB, phase margin 79.2 degrees, settling 30.2 ns, common-mode phase
+margin 85.9 degrees). At ff, 1.32 V, 100 C with wcs passives, where the netlists of commit c572e65
+had met every row, it found no operating point (gmin and source stepping failed, then the transient
+operating point). At ss, 1.08 V, 100 C with bcs passives the step started from -0.186 V instead of
+about -0.7 mV, ended at -0.567 V, beyond the amplifier's output range of 0.371 V there, and did not
+settle within the record (47.8 ns, the whole record, against 40 ns). The seven other crossings met
+every row, with gains of 63.1 to 66.7 dB, phase margins of 77.6 to 87.2 degrees and settling of 27.2
+to 34.0 ns.
+
+In phi1 the integrator holds, so the amplifier has no feedback at dc and its operating point
+depends on leakage and on the numerical path. A resistor across each integrating capacitor was
+tried on a copy of the bench at ss, 100 C with bcs passives: with 1 TOhm the step started from
+-0.131 V, and with 10 GOhm from +0.105 V, so the start is not set by leakage through that path
+alone, and the bench was left as it was. Both misses stand on signoff/pending
+(crossing_ota_fast_hot, crossing_ota_slow_hot_bcs).
+
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
 stand.
 
