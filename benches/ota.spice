@@ -5,7 +5,11 @@ ota loop gain, common-mode loop gain, dc gain, integrating step settling and hea
 * cells at ff_hot
 .options rshunt=1e10
 
-.param transient=0 headroom=0 vgp0=0 vgn0=0 cms0=0
+.param transient=0 headroom=0 vgp0=0 vgn0=0 cms0=0 outp0=0 outn0=0
+
+* The operating points start from the levels that the cmfb and the dc paths set. From zero,
+* newton, gmin and source stepping all failed at ff, 1.32 V, 100 C with wcs passives.
+.nodeset v(outpa)=0.55 v(outna)=0.55 v(ypa)=0.29 v(yna)=0.29
 
 * supplies and references through their board impedance
 vdd vdd 0 {vdd}
@@ -140,6 +144,8 @@ iinjnb 0 xnb dc 0 ac 0
 vinjcb cmxb cmyb dc 0 ac 0
 iinjcb 0 cmxb dc 0 ac 0
 
+.nodeset v(outpb)=0.55 v(outnb)=0.55 v(ypb)=0.29 v(ynb)=0.29
+
 * dc paths for the floating virtual grounds and the cmfb node
 * The inductors are open from 100 Hz up and make the transient stall, so the transient
 * circuit leaves them out and starts from this operating point through .ic instead.
@@ -161,7 +167,10 @@ lcmb cmdcb cmyb 1e9
 * second bias output loaded as the second amplifier would load it
 xdn ibn2 ibn2 0 0 sg13_lv_nmos w=12u l=1u ng=3 m=1 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xdp ibp2 ibp2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1 as=3.4p ad=3.4p ps=22.72u pd=22.72u
-.ic v(ypa)={vgp0} v(yna)={vgn0} v(cmya)={cms0}
+* The outputs start from the operating point too. The held integrator has no dc feedback, and a
+* free start rested where this circuit's slightly different bias put it (-0.19 V differential at
+* ss, 1.08 V, 100 C with bcs passives).
+.ic v(ypa)={vgp0} v(yna)={vgn0} v(cmya)={cms0} v(outpa)={outp0} v(outna)={outn0}
 
 .endif
 
@@ -175,9 +184,13 @@ let vddv = v(vdd)
 let vgp0 = v(ypa)
 let vgn0 = v(yna)
 let cms0 = v(cmya)
+let outp0 = v(outpa)
+let outn0 = v(outna)
 set vgp0 = "$&vgp0"
 set vgn0 = "$&vgn0"
 set cms0 = "$&cms0"
+set outp0 = "$&outp0"
+set outn0 = "$&outn0"
 
 set worst_gain = 1e3
 set worst_pm = 1e3
@@ -271,6 +284,8 @@ alterparam transient = 1
 alterparam vgp0 = $vgp0
 alterparam vgn0 = $vgn0
 alterparam cms0 = $cms0
+alterparam outp0 = $outp0
+alterparam outn0 = $outn0
 reset
 tran 20p 99.8n 52n 50p
 let vdiff = v(outpa) - v(outna)
