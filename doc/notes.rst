@@ -556,10 +556,10 @@ netlists unless said otherwise:
   typical passives the bench ran through; at ff, 1.08 V, 100 C with bcs passives it found no
   operating point (gmin, source and transient stepping failed) and stopped. With the earlier 1 TOhm
   shunt and gmin stepping first, that crossing ran and ss, 0 C with typical passives found no
-  operating point. This miss stands on signoff/pending (crossing_ota_ff_hot_low). Later single
-  runs on the netlists of commit c572e65 met every ota row at ss, 100 C with bcs passives (gain
-  62.4 dB, phase margin 86.8 degrees, settling 33.0 ns) and at ff, 1.32 V, 100 C with wcs passives
-  (65.7 dB, 77.0 degrees, 31.6 ns).
+  operating point. This miss stood on signoff/pending (crossing_ota_ff_hot_low) until the bench
+  was mended (below). Later single runs on the netlists of commit c572e65 met every ota row at
+  ss, 100 C with bcs passives (gain 62.4 dB, phase margin 86.8 degrees, settling 33.0 ns) and at
+  ff, 1.32 V, 100 C with wcs passives (65.7 dB, 77.0 degrees, 31.6 ns).
 - ``make crossings`` on the first merged netlists, stopped after 13 runs: the capacitor bench read
   gain errors of -0.049 and -0.050% at ss, 0 C and ss, 100 C with typical passives. Single runs on
   the netlists of commit c572e65 read -0.058% (ss, 0 C, bcs), -0.057% (ss, 100 C, bcs), -0.015%
@@ -577,12 +577,21 @@ settle within the record (47.8 ns, the whole record, against 40 ns). The seven o
 every row, with gains of 63.1 to 66.7 dB, phase margins of 77.6 to 87.2 degrees and settling of 27.2
 to 34.0 ns.
 
-In phi1 the integrator holds, so the amplifier has no feedback at dc and its operating point
-depends on leakage and on the numerical path. A resistor across each integrating capacitor was
-tried on a copy of the bench at ss, 100 C with bcs passives: with 1 TOhm the step started from
--0.131 V, and with 10 GOhm from +0.105 V, so the start is not set by leakage through that path
-alone, and the bench was left as it was. Both misses stand on signoff/pending
-(crossing_ota_fast_hot, crossing_ota_slow_hot_bcs).
+In phi1 the integrator holds, so the amplifier has no feedback at dc in the step's circuit, which
+starts from the phi1 operating point through .ic on the virtual grounds only. Its outputs were free
+at that start, and they rested where the slightly different bias of the step's circuit put them.
+A resistor across each integrating capacitor was tried first on a copy of the bench at ss, 100 C
+with bcs passives: with 1 TOhm the step started from -0.131 V, and with 10 GOhm from +0.105 V, so
+leakage was not the cause. The bench now also starts the outputs from the operating point, and it
+starts every operating point from the levels that the common-mode feedback and the dc paths set
+(.nodeset of 0.55 V on the outputs and 0.29 V on the virtual grounds). Run with ``signoff sim
+crossings/crossings.toml ota`` on commit 74bbc05 (build of commit af1df18), it met every row at
+all ten crossings and at the four sign-off corners. The worst figures were a gain of 62.4 dB (ss,
+1.08 V, 100 C, bcs passives), a phase margin of 77.0 degrees (ff, 1.32 V, 100 C, wcs passives),
+settling of 35.7 ns (ss_hot) and a common-mode phase margin of 78.3 degrees (ss_cold). At the four
+sign-off corners the gains, margins, settling times and output ranges read as in the CI run of
+commit 203668a to the printed digits. With the narrow-pair fault planted in a copy, the bench
+still read 47.8 ns of settling and 55.8 to 59.1 dB of gain at the four corners.
 
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
 stand.
