@@ -181,12 +181,10 @@ Timing
 Results
 -------
 
-Every figure below comes from one run of ``.ci/run`` on 2026-12-21 in a clean clone of commit
-203668a with an empty HOME, which ran ``signoff run`` on both configurations, unless a row names
-another run. In that run ``signoff/stage.toml`` ended SIGNOFF PASS (DRC, LVS and extraction of
-the drawn cells), and ``signoff/modulator.toml`` met all 22 rows and failed only its faults
-check, because the planted model fault found no operating point in one deck at ss_cold; that
-fault stands on signoff/pending. The source says what was simulated. "Extracted" rows simulate the drawn ota,
+Every figure below comes from one run of ``.ci/run`` on 2026-12-22 in a clean clone of commit
+ea8391a with an empty HOME, which ran ``signoff run`` on both configurations, unless a row names
+another run. Both ended SIGNOFF PASS: ``signoff/stage.toml`` with DRC, LVS and extraction of the
+drawn cells, and ``signoff/modulator.toml`` with all 22 rows and all four planted faults. The source says what was simulated. "Extracted" rows simulate the drawn ota,
 sc_network and comparator with their extracted capacitance (layout/extract.tcl) and the bias and
 clock generators from their schematics; signoff prints these rows as met on the schematic because
 those two cells are not drawn. "Model" rows come from the real-number model, whose parameters the
@@ -207,24 +205,24 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - sinc2 result error at +0.25 V, first conversion and after wake-up (% of FS)
      - 0.5 max
      - extracted
-     - 0.0921, 0.0904
+     - 0.0904, 0.0904
      - 0.0778, 0.0778
      - 0.0638, 0.0916
      - 0.1187, 0.1187
    * - integrator swing, transient peak (V)
      - 0.45 max
      - extracted
-     - 0.332
-     - 0.323
      - 0.331
+     - 0.324
+     - 0.332
      - 0.320
    * - model against transistors, first sinc2 result (% of FS)
      - 0.2 max
      - model, extracted
-     - 0.029
-     - 0.072
-     - 0.086
-     - 0.032
+     - 0.0302
+     - 0.0428
+     - 0.0848
+     - 0.0175
    * - OTA DC gain with integrator load (dB)
      - 60 min
      - extracted
@@ -298,7 +296,7 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - high estimator comparator offset at the estimator input, mean and 3 sigma (mV)
      - ±40
      - extracted
-     - -29.2 to 31.7
+     - -29.3 to 31.7
      -
      -
      -
@@ -312,17 +310,17 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - peak SQNDR at OSR 64 after calibration, thermal noise excluded (dB)
      - 72 min (78 stretch)
      - model
-     - 86.11
-     - 87.05
-     - 84.62
-     - 86.15
+     - 87.45
+     - 86.79
+     - 85.80
+     - 85.37
    * - SQNDR before calibration, pins 2% low (dB)
      -
      - model
-     - 58.28
-     - 58.60
-     - 58.27
-     - 58.36
+     - 58.33
+     - 58.70
+     - 58.39
+     - 58.12
    * - in-band input noise, an estimate from .noise (uV rms)
      - 60 max (stretch)
      - extracted
@@ -340,7 +338,7 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - routed digital path: worst setup and hold slack at the slow and fast corners with a 5% derate (ns), violations
      - 0 min, 0 min, 0 max
      - stock flow
-     - 23.141, 0.190, 0
+     - 23.228, 0.192, 0
      -
      -
      -
@@ -363,22 +361,22 @@ Further characteristics
      - ff_hot
      - Run
    * - DC gain error with the calibrated pins, % (model)
-     - -0.419
-     - -0.451
-     - -0.490
-     - -0.432
+     - -0.410
+     - -0.406
+     - -0.548
+     - -0.393
      - CI run above
    * - calibrated ALPHA_D1, BETA_D1 (model)
-     - 32712, 32727
-     - 32708, 33033
-     - 32705, 32264
-     - 32709, 32452
+     - 32714, 32703
+     - 32717, 32922
+     - 32697, 32493
+     - 32713, 33250
      - CI run above
    * - calibrated ALPHA_D2, BETA_D2 (model)
-     - 32294, 32586
-     - 32753, 30540
-     - 32397, 31298
-     - 32674, 31470
+     - 32425, 30737
+     - 32484, 30474
+     - 32328, 32673
+     - 32768, 30944
      - CI run above
    * - VDDA power converting, mW
      - 0.763
@@ -388,9 +386,9 @@ Further characteristics
      - CI run above
    * - first stage offset at the input, no mismatch (capacitor bench), mV
      - -0.39
-     - -0.34
-     - -0.31
-     - -0.49
+     - -0.35
+     - -0.32
+     - -0.48
      - CI run above, model bench
 
 With the pins at one the DC result is exact to within the first stage's offset and the OTA's
@@ -428,11 +426,11 @@ Area
    * - bias
      - 18,687
      - drawn, signoff/stage.toml
-   * - digital path, 7,421 cells placed and routed
-     - 85,097
+   * - digital path, 7,418 cells placed and routed
+     - 85,041
      - stock flow, cell area with fill excluded
    * - sum of two stages (ota, sc_network, two comparators each), the quantizer, bias and digital path
-     - about 323,700
+     - about 323,600
      - clock generator and top-level wiring not drawn
 
 CPU time of the benches
@@ -443,9 +441,12 @@ with ``/usr/bin/time`` on a loaded 8-core machine. The conversion figures are fo
 concurrent runs at reltol 5e-4, in a worktree that held commit 01fc11d with the narrowed digital
 path of commit 907858e, which is the circuit, RTL and deck options of commit 203668a before its
 conversion deck ran the model beside it (the capacitor and ota decks add about 8 CPU-minutes a
-corner). The block
-benches were measured on commit 1c6dbae, the model bench on the branch that added it, and the
-logic and flow benches on the branch that added the flow (design notes, CPU time by bench).
+corner). The block benches were measured on commit 1c6dbae, the model bench with its
+eight-cycle capacitor deck on commit 02c55ea (tt alone, and a run of all four corners
+that took 1,344 CPU-seconds together), the flow on commit 2408469, and the logic bench on the
+branch that added the flow (design notes, CPU time by bench, CPU time of the whole run, Flow
+time). The whole conversion bench with its capacitor and ota decks took 89.1 CPU-minutes at tt on
+the build of commit af1df18.
 
 .. list-table::
    :header-rows: 1
@@ -461,10 +462,10 @@ logic and flow benches on the branch that added the flow (design notes, CPU time
      - 87.8
      - 83.6
    * - model, including its ota and capacitor decks (CPU-seconds)
-     - 564
-     - 547
-     - 499
-     - 581
+     - 406
+     -
+     -
+     -
    * - ota (CPU-seconds)
      - 95
      - 112
@@ -501,20 +502,21 @@ logic and flow benches on the branch that added the flow (design notes, CPU time
      -
      -
    * - flow, slow and fast corners (CPU-minutes)
-     - 44.8
+     - 11.5
      -
      -
      -
 
-The whole of ``.ci/run`` in the CI run above took 112.9 minutes on 8 cores and 581.4 CPU-minutes,
-against a budget of 200 CPU-minutes, which is not met.
+The whole of ``.ci/run`` in the CI run above took 84.0 minutes on 8 cores and 527.9 CPU-minutes,
+against a budget of 200 CPU-minutes, which is not met. The conversion alone needs about 290
+CPU-minutes at four corners (design notes, CPU time of the whole run).
 
 Plots
 -----
 
 The DC transfer, the spectra and the amplifier plots come from ``make plots`` on commit f3460f1,
 whose model bench ran at tt on the extracted cells. The wake-up plot comes from run (a) of the
-conversion bench at tt in the CI run above. ``scripts/plots.tcl`` draws every plot with gnuplot.
+conversion bench at tt in the CI run of commit 203668a, whose wake-up figures the run above repeats. ``scripts/plots.tcl`` draws every plot with gnuplot.
 
 .. figure:: transfer.png
 

@@ -170,7 +170,8 @@ budgets from measured figures. One more review worked cases through the changed 
      - The model's fault must be a slip that calibration within the legal pin ranges cannot undo,
        shown by one model run before it is committed.
      - tests/faults/cd_half_unit_missing.patch, a [[fault]] on model_sqndr (one model bench run
-       on a patched copy at tt read 37.1 dB)
+       on a patched copy at tt read 37.1 dB, and the faults check of the CI run of commit ea8391a
+       passed it)
 
 Review of the first landing
 ---------------------------

@@ -396,6 +396,11 @@ threads, and 409 CPU-seconds and 410 s with one, so one thread is also the cheap
 - Third attempt, the flow, whose detailed routing took 36 CPU-minutes (Digital path through the
   stock flow, Flow time). It now takes 11.5 to 13.3 CPU-minutes.
 
+With the first and third attempts and the mended ota bench, ``.ci/run`` in a clean clone of commit
+ea8391a with an empty HOME took 527.9 CPU-minutes (31,532 s user, 142 s system) and 84.0 minutes on
+the 8 cores, with nothing else running, and printed 167 passed, 0 failed. Its eight conversion runs
+took 3,232 to 3,779 s each by ngspice's own clock.
+
 Timestep too small
 ------------------
 

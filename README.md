@@ -31,15 +31,17 @@ feedback goes to the digital integrators only. A sinc2 decimator by 64 gives one
 
 Every row of `signoff/modulator.toml` simulates the drawn ota, sc_network and comparator with their
 extracted capacitance (layout/extract.tcl), and the bias and clock generators from their
-schematics. The figures below come from one run of `.ci/run` on 2026-12-21 in a clean clone of
-commit 203668a with an empty HOME: `signoff run signoff/stage.toml` ended SIGNOFF PASS, and `signoff run signoff/modulator.toml` met all 22 rows and failed only its faults check, because the planted model fault found no operating point in one deck at ss_cold (now listed on `signoff/pending`, design notes, Planted fault of the model), so that run printed 162 passed, 1 failed. The full table, with every row at every corner and
+schematics. The figures below come from one run of `.ci/run` on 2026-12-22 in a clean clone of
+commit ea8391a with an empty HOME. `signoff run signoff/stage.toml` and `signoff run
+signoff/modulator.toml` both ended SIGNOFF PASS (all 22 rows and all four planted faults), and the
+run printed 167 passed, 0 failed. The full table, with every row at every corner and
 its source, is in the datasheet (doc/datasheet.rst, Results).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | extracted | 0.0921, 0.0904 | 0.0778, 0.0778 | 0.0638, 0.0916 | 0.1187, 0.1187 |
-| integrator swing, transient peak (V) | 0.45 max | extracted | 0.332 | 0.323 | 0.331 | 0.320 |
-| model against transistors (% of FS) | 0.2 max | model, extracted | 0.029 | 0.072 | 0.086 | 0.032 |
+| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | extracted | 0.0904, 0.0904 | 0.0778, 0.0778 | 0.0638, 0.0916 | 0.1187, 0.1187 |
+| integrator swing, transient peak (V) | 0.45 max | extracted | 0.331 | 0.324 | 0.332 | 0.320 |
+| model against transistors (% of FS) | 0.2 max | model, extracted | 0.0302 | 0.0428 | 0.0848 | 0.0175 |
 | OTA DC gain (dB) | 60 min | extracted | 66.7 | 65.7 | 63.3 | 64.8 |
 | OTA phase margin (deg) | 60 min | extracted | 80.4 | 80.7 | 87.0 | 77.5 |
 | CMFB phase margin (deg) | 45 min | extracted | 84.0 | 78.3 | 83.3 | 85.7 |
@@ -50,14 +52,14 @@ its source, is in the datasheet (doc/datasheet.rst, Results).
 | power-down VDDA current (uA) | 5 max at ff_hot | extracted | 0.18 | 0.13 | 0.31 | 2.66 |
 | bias current error after a 100 us ramp (%) | 1 max | schematic | 0 | 0 | 0 | 0 |
 | first OTA offset, mean and 3 sigma (mV) | ±12 | extracted | -4.40 to 4.37 | | | |
-| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.2 to 31.7 | | | |
+| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.3 to 31.7 | | | |
 | low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | extracted | -34.2 to 25.7 | | | |
-| peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 86.11 | 87.05 | 84.62 | 86.15 |
+| peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 87.45 | 86.79 | 85.80 | 85.37 |
 | in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 441.8 | 299.3 | 348.9 | 587.8 |
 | logic bench failures and reset test unknown outputs | 0 max | RTL | 0 and 0 | | | |
-| routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.141, 0.190, 0 | | | |
+| routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.228, 0.192, 0 | | | |
 
-That run took 112.9 minutes on 8 cores and 581.4 CPU-minutes (user time), against 200 CPU-minutes and the 30 minutes that CI aims at, with a conversion and a model run of this repository beside it for about an hour. The conversion takes 84 to 91 CPU-minutes a corner for its two runs at reltol 5e-4, the model bench about 10, the flow 45, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time).
+That run took 84.0 minutes on 8 cores and 527.9 CPU-minutes (user and system time), against 200 CPU-minutes and the 30 minutes that CI aims at. The conversion alone takes about 85 CPU-minutes a corner for its two runs at reltol 5e-4, which puts the budget out of reach (design notes, CPU time of the whole run). The model bench takes about 6 CPU-minutes a corner, the flow about 12, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time) with that figure.
 
 ![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
 
@@ -78,9 +80,9 @@ excluded. The figures come from the same CI run:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 86.11 | 87.05 | 84.62 | 86.15 |
-| SQNDR before calibration (dB) | | 58.28 | 58.60 | 58.27 | 58.36 |
-| DC gain error with the calibrated pins (%) | | -0.419 | -0.451 | -0.490 | -0.432 |
+| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 87.45 | 86.79 | 85.80 | 85.37 |
+| SQNDR before calibration (dB) | | 58.33 | 58.70 | 58.39 | 58.12 |
+| DC gain error with the calibrated pins (%) | | -0.410 | -0.406 | -0.548 | -0.393 |
 
 ### Digital path
 
@@ -92,9 +94,9 @@ arithmetic). tests/narrowing.test compares it with the first, wider path over 80
 |---|---|---|
 | generic cells (`yosys ... synth -top digital_path; stat`) | 13,445 | 6,613 |
 | standard cells after the flow's synthesis | 17,964 (speed mapping) | 6,943 (area mapping) |
-| standard cells placed and routed, fill excluded | not routed | 7,421 |
-| cell area (um2) | 184,597 after synthesis | 79,794 after synthesis, 85,097 routed |
-| flow CPU time and wall time on 2 threads | stopped in detailed routing after 22 minutes | 44.8 CPU-minutes, 25.1 minutes (10 planned) |
+| standard cells placed and routed, fill excluded | not routed | 7,418 |
+| cell area (um2) | 184,597 after synthesis | 79,794 after synthesis, 85,041 routed |
+| flow CPU time and wall time on 2 threads | stopped in detailed routing after 22 minutes | 11.5 CPU-minutes, 7.0 minutes (10 planned; design notes, Flow time) |
 
 ## Ports
 
