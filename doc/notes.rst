@@ -594,8 +594,8 @@ crossings/crossings.toml ota`` on commit 74bbc05 (build of commit af1df18), it m
 all ten crossings and at the four sign-off corners. The worst figures were a gain of 62.4 dB (ss,
 1.08 V, 100 C, bcs passives), a phase margin of 77.0 degrees (ff, 1.32 V, 100 C, wcs passives),
 settling of 35.7 ns (ss_hot) and a common-mode phase margin of 78.3 degrees (ss_cold). At the four
-sign-off corners the gains, margins, settling times and output ranges read as in the CI run of
-commit 203668a to the printed digits. With the narrow-pair fault planted in a copy, the bench
+sign-off corners the gains and output ranges read as in the CI run of commit 203668a to the printed
+digits, the phase margins within 0.0002 degrees and the settling times within 0.005 ns. With the narrow-pair fault planted in a copy, the bench
 still read 47.8 ns of settling and 55.8 to 59.1 dB of gain at the four corners.
 
 The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
