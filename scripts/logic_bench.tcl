@@ -35,18 +35,27 @@ proc logic_bench::failures {text} {
     return [scan $failures %d]
 }
 
-# compiles the bench into folder and runs it, returning its log
+# compiles top from the files at paths into folder, runs it and returns its log, which it also
+# keeps in folder; a build or a run that ends in an error fails
+proc logic_bench::run {folder top paths} {
+    file mkdir $folder
+    set image [file join $folder $top.vvp]
+    if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}$paths 2>@1} message]} {
+        error "$top does not compile:\n$message"
+    }
+    set failed [catch {exec vvp -n $image 2>@1} log]
+    set channel [open [file join $folder $top.log] w]
+    puts -nonewline $channel $log
+    close $channel
+    if {$failed} {
+        error "$top stopped:\n$log"
+    }
+    return $log
+}
+
+# the self-checking bench around the model, built from its sources and run in folder
 proc logic_bench::simulate {folder} {
     variable root
     variable sources
-    file mkdir $folder
-    set image [file join $folder logic_bench.vvp]
-    set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s logic_bench -o $image {*}$paths 2>@1} message]} {
-        error "the logic bench did not build:\n$message"
-    }
-    if {[catch {exec vvp -n $image 2>@1} log]} {
-        error "the logic bench did not run to its end:\n$log"
-    }
-    return $log
+    return [run $folder logic_bench [lmap source $sources {file join $root $source}]]
 }

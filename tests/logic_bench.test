@@ -83,7 +83,7 @@ test simulate-1 {a missing source fails the build} -setup {
 } -cleanup {
     set logic_bench::sources $kept
     removeDirectory logic_bench_missing
-} -returnCodes error -match glob -result {the logic bench did not build:*no_such_file.sv*}
+} -returnCodes error -match glob -result {logic_bench does not compile:*no_such_file.sv*}
 
 test simulate-2 {a bench that stops with an error fails the run} -setup {
     set kept $logic_bench::sources
@@ -94,6 +94,6 @@ test simulate-2 {a bench that stops with an error fails the run} -setup {
 } -cleanup {
     set logic_bench::sources $kept
     removeDirectory logic_bench_stop
-} -returnCodes error -match glob -result {the logic bench did not run to its end:*stopped after 3 cycles*}
+} -returnCodes error -match glob -result {logic_bench stopped:*stopped after 3 cycles*}
 
 cleanupTests
