@@ -1,8 +1,4 @@
 # usage: tclsh benches/logic.tcl, run by signoff with SIGNOFF_DIR set
-# Two testbenches on the RTL, both built and run by logic_bench::run: the reset test, which prints
-# "unknown_outputs = N" before $finish, and the self-checking logic bench around the model, whose
-# log is checked against its own summary. A testbench that fails to compile, stops or prints no
-# figure voids the bench.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_bench.tcl]
@@ -19,6 +15,7 @@ foreach tool {iverilog vvp} {
 }
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/logic"}]
 
+# reset test
 set rtl {rtl/digital_path.sv rtl/sequencer.sv rtl/scale.sv rtl/digital_integrator.sv rtl/sinc2.sv}
 set paths [lmap source [concat benches/reset_test.sv $rtl] {file join $root $source}]
 if {[catch {logic_bench::run $folder reset_test $paths} log]} {
@@ -28,6 +25,7 @@ if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {
     fail "reset_test printed no unknown_outputs"
 }
 
+# self-checking bench around the model
 if {[catch {logic_bench::failures [logic_bench::simulate $folder]} failures]} {
     fail "logic_bench: $failures"
 }
