@@ -347,6 +347,12 @@ The input noise estimate is dominated by the first OTA's flicker noise and misse
 row, which gates nothing. The quantizer decides in 1.1 to 2.0 ns at 1 mV and is due only at the
 next CLK rise.
 
+Outside CI, ``make crossings`` ran the shortest bench of each block at ten crossings of the corners
+(slow devices cold and hot, fast devices hot at 1.08 V, devices against passives, and sf and fs) on
+the netlists of commit a0497b6. All 48 runs met every row that they judge, with the extracted OTA
+at 62.4 dB of gain, 77.0 degrees of phase margin and 34.0 ns of settling at worst, and the
+estimator comparators at 2.30 ns (design notes, Crossings on the extracted cells).
+
 Further characteristics
 -----------------------
 

@@ -598,8 +598,66 @@ sign-off corners the gains and output ranges read as in the CI run of commit 203
 digits, the phase margins within 0.0002 degrees and the settling times within 0.005 ns. With the narrow-pair fault planted in a copy, the bench
 still read 47.8 ns of settling and 55.8 to 59.1 dB of gain at the four corners.
 
-The switch, start-up and clock generator benches simulate no drawn cell, so their figures above
-stand.
+``make crossings`` was then run whole on the netlists of commit a0497b6, in a clean clone, one
+run at a time (51 minutes). All 48 runs gave their figures, and every row they judge was met. The
+switch, start-up and clock generator benches simulate no drawn cell. Their non-overlap from phi1
+to phi2, CLKC width and transmission gate resistance read as in the schematic table above to the
+digits printed there, and the bias error at the end of the start-up ramp was 0% at all six
+crossings of process and passives. The rows of the drawn cells read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA gain (dB), PM (deg), settling (ns)
+     - Estimator decision (ns)
+     - Capacitor gain error (%), offset (mV)
+   * - ss, 1.08 V, 0 C, typical passives
+     - 65.7, 81.5, 29.0
+     - 2.10
+     - -0.051, -0.43
+   * - ss, 1.08 V, 100 C, typical passives
+     - 63.1, 86.9, 34.0
+     - 2.29
+     - -0.050, -0.39
+   * - ff, 1.08 V, 100 C, bcs passives
+     - 63.4, 79.2, 30.2
+     - 1.58
+     - -0.066, -0.50
+   * - ss, 1.08 V, 0 C, bcs passives
+     - 65.7, 82.6, 27.5
+     - 2.13
+     - -0.059, -0.52
+   * - ss, 1.08 V, 100 C, bcs passives
+     - 62.4, 86.8, 33.0
+     - 2.30
+     - -0.057, -0.47
+   * - ff, 1.32 V, 100 C, wcs passives
+     - 65.7, 77.0, 31.6
+     - 1.19
+     - -0.021, -0.29
+   * - sf, 1.08 V, 0 C
+     -
+     - 1.70
+     -
+   * - fs, 1.08 V, 0 C
+     -
+     - 1.64
+     -
+   * - sf, 1.32 V, 100 C
+     -
+     - 1.44
+     -
+   * - fs, 1.32 V, 100 C
+     -
+     - 1.37
+     -
+
+The decision is the slower of the two estimator comparators. The quantizer gave no decision at
+1 mV at any crossing, as at the four sign-off corners, because its decision is due only at the
+digital path's next edge. The common-mode feedback's phase margin was at least 78.7 degrees.
+``signoff sim`` labels these rows "met on the schematic", although the netlists that it simulated
+were the extracted ones (the run folder's ota netlist holds 397 wiring capacitors, the schematic none).
 
 Drawn core
 ----------
@@ -612,6 +670,13 @@ ring of dummies. The main one holds Cs, Cd and Cf of both sides in 5.77 um units
 about a VSS spine, so that each capacitor keeps its centroid at the middle of the array. The
 estimator section holds the four estimator networks in 2.6 um units. In both sections the top-plate
 tracks run between VSS shields. The switches sit in rows under the array.
+
+The script is not the short, router-free drawing that the project's layout rules ask for. It has
+1,258 lines, and it wires each row through a channel of one metal4 track a net, with metal5 trunks
+whose places a search finds (track_order, route_channel and route_trunks), which makes it a small
+channel router of its own. It stays as it is because every extracted row of the modulator and the
+stage configurations was signed off on this drawing, and a drawing without that wiring would be a
+new layout of all four cells, with DRC, LVS and every extracted row to run again. This is open.
 
 .. list-table::
    :header-rows: 1
