@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ota comparator sc_network bias clockgen
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all setup cells rtl model transfer plots test conversion conversion-zero conversion-negative tolerance crossings layout extracted clean
+.PHONY: all setup cells rtl model transfer plots test conversion conversion-zero conversion-negative tolerance crossings offset-mismatch layout extracted clean
 
 all: cells rtl model layout extracted
 
@@ -47,6 +47,10 @@ plots: setup all
 # each block's shortest bench at the crossing corners, outside CI
 crossings: setup all
 	tclsh scripts/crossings.tcl
+
+# the first stage's offset and gain at the input under mismatch, 30 samples at tt, outside CI
+offset-mismatch: setup all
+	signoff sim signoff/modulator.toml capacitor --corner tt --samples 30
 
 # the sign-off deck options against reltol 1e-4 at ss_cold, outside CI
 tolerance: setup all

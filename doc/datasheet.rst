@@ -404,10 +404,14 @@ ALPHA_D1) of its DC gain, so a user who needs the DC accuracy of the transistor 
 ALPHA_D1 at one and calibrates the other pins only.
 
 The OTA's input offset reaches the input multiplied by (Cs + Cd)/Cs = 23/7, because the top plates
-of Cs and Cd are reset to VCMI and meet the offset at the virtual ground in every phi2. With the
-30-sample spread of the offset bench (sigma 1.46 mV at tt) the input-referred offset of the
-modulator is therefore estimated at ±14.4 mV (3 sigma), plus the -0.4 mV above. This figure is a
-hand calculation from those two runs, and no conversion with mismatch was simulated.
+of Cs and Cd are reset to VCMI and meet the offset at the virtual ground in every phi2. The
+capacitor bench with device mismatch (``make offset-mismatch``, 30 fixed-seed samples at tt on the
+netlists of commit a0497b6, 99 CPU-minutes) puts the first stage's offset at the input between
+-13.2 and +8.1 mV, with a mean of -1.66 mV and a sigma of 4.29 mV, so the mean and 3 sigma span
+-14.5 to +11.2 mV. This agrees with 23/7 times the offset bench's 3 sigma (±14.4 mV from its sigma
+of 1.46 mV). The same samples put the gain error between -0.135 and +0.057%, with a mean of
+-0.032% and a sigma of 0.046%. The mean comes from the 30 samples' printed offsets and gain errors,
+and signoff printed the spread and the sigma. No conversion with mismatch was simulated.
 
 The digital path's power is not simulated: the conversion bench runs it in d_cosim.
 

@@ -140,6 +140,7 @@ signoff's own extraction and judges the OTA's settling on them.
 | `make transfer` | the model bench at the typical corner, which also writes the model's DC transfer from -0.66 to +0.66 V with the calibrated pins and with the pins at one (ALPHA_D and BETA_D 0x8000, GAMMA_D 0x7000) into build/model/transfer_tt.dat, outside CI |
 | `make conversion-zero`, `make conversion-negative` | the same at 0 V and -0.25 V, outside CI |
 | `make crossings` | each block's shortest bench at ten crossing corners, outside CI, into build/crossings/results.txt |
+| `make offset-mismatch` | the capacitor bench at tt with 30 mismatch samples: the first stage's offset and gain error at the input, outside CI |
 | `make tolerance` | the conversion at ss_cold with the sign-off deck options and with reltol 1e-4, outside CI |
 | `signoff sim signoff/modulator.toml BENCH --corner tt` | one bench at one corner while designing |
 | `make plots CONVERSION_RUN=DIR` | the model bench at tt with its DC transfer and spectra, then the datasheet's plots in doc/, the wake-up from the conversion run folder DIR, outside CI |
