@@ -344,8 +344,12 @@ mismatch rows ran 30 fixed-seed samples at tt.
      -
 
 The input noise estimate is dominated by the first OTA's flicker noise and misses the stretch
-row, which gates nothing. The quantizer decides in 1.1 to 2.0 ns at 1 mV and is due only at the
-next CLK rise.
+row, which gates nothing. The quantizer's decision is due only at the next CLK rise. On the
+schematics it decided in 1.1 to 2.0 ns at 1 mV. On the extracted cells the comparator_timing bench's
+quantizer pass, with 1 mV of differential input, gives no decision at the four corners and the ten
+crossings. Copies of that bench at tt show that the extracted quantizer trips between 1 and 5 mV.
+They decided in 1.27 ns at 5 mV and 1.15 ns at 20 mV (design notes, Crossings on the extracted
+cells).
 
 Outside CI, ``make crossings`` ran the shortest bench of each block at ten crossings of the corners
 (slow devices cold and hot, fast devices hot at 1.08 V, devices against passives, and sf and fs) on

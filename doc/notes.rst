@@ -653,9 +653,12 @@ crossings of process and passives. The rows of the drawn cells read:
      - 1.37
      -
 
-The decision is the slower of the two estimator comparators. The quantizer gave no decision at
-1 mV at any crossing, as at the four sign-off corners, because its decision is due only at the
-digital path's next edge. The common-mode feedback's phase margin was at least 78.7 degrees.
+The decision is the slower of the two estimator comparators. The quantizer's pass, with 1 mV of
+differential input, gave no decision at any crossing, as at the four sign-off corners. Copies of
+the bench at tt with the quantizer's input moved show why. At -1 mV its output stayed low, and at
+5, 10 and 20 mV it decided in 1.27, 1.20 and 1.15 ns, so the extracted quantizer trips between 1
+and 5 mV at tt. Its decision is due only at the digital path's next edge, and no row judges it.
+The common-mode feedback's phase margin was at least 78.7 degrees.
 ``signoff sim`` labels these rows "met on the schematic", although the netlists that it simulated
 were the extracted ones (the run folder's ota netlist holds 397 wiring capacitors, the schematic none).
 
