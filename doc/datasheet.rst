@@ -522,6 +522,7 @@ the build of commit af1df18.
      -
 
 The whole of ``.ci/run`` in the CI run above took 84.0 minutes on 8 cores and 527.9 CPU-minutes,
+and the next run, of commit 6d42f0a with the same circuit and benches, 81.0 minutes and 497.3,
 against a budget of 200 CPU-minutes, which is not met. The conversion alone needs about 290
 CPU-minutes at four corners (design notes, CPU time of the whole run).
 

@@ -399,7 +399,11 @@ threads, and 409 CPU-seconds and 410 s with one, so one thread is also the cheap
 With the first and third attempts and the mended ota bench, ``.ci/run`` in a clean clone of commit
 ea8391a with an empty HOME took 527.9 CPU-minutes (31,532 s user, 142 s system) and 84.0 minutes on
 the 8 cores, with nothing else running, and printed 167 passed, 0 failed. Its eight conversion runs
-took 3,232 to 3,779 s each by ngspice's own clock.
+took 3,232 to 3,779 s each by ngspice's own clock. The next whole run, in a clean clone of commit
+6d42f0a (the same circuit and benches, with the logic bench's one runner), took 497.3 CPU-minutes
+(29,714 s user, 122 s system) and 81.0 minutes, printed 167 passed, 0 failed, and repeated every
+figure of the modulator's rows to the digits printed. Four runs of about a minute each of a copy of
+the comparator timing bench ran beside it for part of that time.
 
 Timestep too small
 ------------------

@@ -59,7 +59,7 @@ its source, is in the datasheet (doc/datasheet.rst, Results).
 | logic bench failures and reset test unknown outputs | 0 max | RTL | 0 and 0 | | | |
 | routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.228, 0.192, 0 | | | |
 
-That run took 84.0 minutes on 8 cores and 527.9 CPU-minutes (user and system time), against 200 CPU-minutes and the 30 minutes that CI aims at. The conversion alone takes about 85 CPU-minutes a corner for its two runs at reltol 5e-4, which puts the budget out of reach (design notes, CPU time of the whole run). The model bench takes about 6 CPU-minutes a corner, the flow about 12, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time) with that figure.
+The next run of `.ci/run`, in a clean clone of commit 6d42f0a with the same circuit and benches, repeated these figures to the digits printed, and took 81.0 minutes on 8 cores and 497.3 CPU-minutes (user and system time), against 200 CPU-minutes and the 30 minutes that CI aims at. The conversion alone takes about 85 CPU-minutes a corner for its two runs at reltol 5e-4, which puts the budget out of reach (design notes, CPU time of the whole run). The model bench takes about 6 CPU-minutes a corner, the flow about 12, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time) with that figure.
 
 ![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
 
