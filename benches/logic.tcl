@@ -16,7 +16,7 @@ foreach tool {iverilog vvp} {
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/logic"}]
 
 # reset test
-set rtl {rtl/digital_path.sv rtl/sequencer.sv rtl/scale.sv rtl/digital_integrator.sv rtl/sinc2.sv}
+set rtl [lsearch -all -inline $logic_bench::sources rtl/*]
 set paths [lmap source [concat benches/reset_test.sv $rtl] {file join $root $source}]
 if {[catch {logic_bench::run $folder reset_test $paths} log]} {
     fail $log
