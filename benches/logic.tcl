@@ -17,8 +17,7 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/lo
 
 # reset test
 set rtl [lsearch -all -inline $logic_bench::sources rtl/*]
-set paths [lmap source [concat benches/reset_test.sv $rtl] {file join $root $source}]
-if {[catch {logic_bench::run $folder reset_test $paths} log]} {
+if {[catch {logic_bench::run $folder reset_test [concat benches/reset_test.sv $rtl]} log]} {
     fail $log
 }
 if {![regexp -line {^unknown_outputs = (\d+)$} $log -> unknown]} {

@@ -35,9 +35,11 @@ proc logic_bench::failures {text} {
     return [scan $failures %d]
 }
 
-# compiles top from the files at paths into folder, runs it and returns its log, which it also
-# keeps in folder; a build or a run that ends in an error fails
-proc logic_bench::run {folder top paths} {
+# compiles top from sources, relative to the project's root, into folder, runs it and returns its
+# log, which it also keeps in folder; a build or a run that ends in an error fails
+proc logic_bench::run {folder top sources} {
+    variable root
+    set paths [lmap source $sources {file join $root $source}]
     file mkdir $folder
     set image [file join $folder $top.vvp]
     if {[catch {exec iverilog -g2012 -Wall -s $top -o $image {*}$paths 2>@1} message]} {
@@ -55,7 +57,6 @@ proc logic_bench::run {folder top paths} {
 
 # the self-checking bench around the model, built from its sources and run in folder
 proc logic_bench::simulate {folder} {
-    variable root
     variable sources
-    return [run $folder logic_bench [lmap source $sources {file join $root $source}]]
+    return [run $folder logic_bench $sources]
 }
