@@ -333,14 +333,53 @@ set stub_pitch 0.9
 set unit_gap 0.5
 set track_pitch 1.0
 set trunk_pitch 1.0
-set quiet_nets {VDD VSS IBP IBN VCP XCP VRF BT0 BT1 BD0 BD1 PD PDB TAIL VCM CMCTRL P1 P1B P2 P2B CLK}
 
 # the amplifier's output and summing nodes, the steering gates, the estimator summing nodes and
-# the comparator's latch nodes get the lowest tracks and twice the track and trunk pitch, because
-# their wiring capacitance slows the integrator's settling or unbalances a comparator, and side
-# coupling dominates it
+# the comparator's latch nodes get an empty track and trunk place on each side, because their wiring
+# capacitance slows the integrator's settling or unbalances a comparator, and side coupling dominates it
 set wide_nets {VOP VON FN FP OUTP OUTN INP INN VGP VGN TSP TSN TDP TDN GAP GBP GAN GBN
     ESTHP ESTHN ESTLP ESTLN DP DN OP ON NP NN}
+
+# track lists, one for the channel above each row, lowest track first: the wide nets lowest, which
+# keeps their stubs short, each followed by a quiet net, so that the two halves of a differential net
+# never run side by side; in sc_network the complementary clocks of its transmission gates come
+# first and side by side, so that every stub above crosses both and a plate sampled by a gate gets no
+# net charge from their edges; in the comparator the balanced pairs stand mirrored about a VSS
+# track, the first pair innermost; these are the orders of the earlier drawing, which a rule chose
+set track_lists {
+    ota {
+        {VON VRF VOP VSS CB0N CT0N CB0P CT0P CB1N CT1N CB1P CT1P CMSENSE}
+        {VON IBN VOP P1 CB0N P1B CT0N P2 CB0P P2B CT0P PD CB1N PDB CT1N VCM CB1P VDD CT1P VSS CMSENSE}
+        {SN BT0 SP BT1 IBP VDD VRF}
+        {FN BD0 FP BD1 VON BT0 VOP BT1 GA IBP SN PDB GB VCP SP VDD VRF XCP}
+        {FN BD0 FP BD1 VON CMCTRL VOP IBN CMSENSE PD GB VCP GA VSS}
+        {FN CMCTRL FP IBN VSS}
+        {FN IBP FP TAIL VIN VDD VIP}
+    }
+    sc_network {
+        {P1D P1DB P2E P2EB PD BALN VCM BULN VDD BALP VSS BULP BRLN VREFN BRLP VREFP}
+        {P1D P1DB P2E P2EB PD BAHN VCM BUHN VDD BAHP VSS BUHP BRHN VREFN BRHP VREFP}
+        {GAN P2 GAP VDD GBN VSS GBP EHI RST ELO RSTB P2D STEER}
+        {P1D P1DB P1 GAN P2 GAP PD GBN VDD GBP VSS INN INP TDN TDP TSN TSP VGN VGP BDAN P2D BDAP RST BDBN
+            VCMI BDBP VREFN BSN VREFP BSP}
+        {P1D P1DB P2E P2EB PD ESTHN VCM ESTHP VDD ESTLN VSS ESTLP INN INP OUTN OUTP BAHN BULN BAHP BULP
+            BALN RST BALP RSTB BUHN VREFP BUHP}
+    }
+    comparator {
+        {CLK TAIL VSS}
+        {DP INP VSS INN DN TAIL}
+        {NP DP OP VSS ON DN NN VDD CLK}
+        {NP VSS NN VDD CLR OUT Q QB SET}
+    }
+    bias {
+        {NB VDD NZ VSS NX VCMI NY1 VR NY2 VX}
+        {IBP1 PD NY2 VDD IBP2 VSS NZ IREF PA NB SU NX VCMI NY1 VX}
+        {PB PD PY2 PDB PX VDD SU VSS PY1 VX}
+        {IBN1 VDD PX IBN2 PY1 PA PY2 PB}
+        {IREF VSS PB NB VCMI PA}
+        {VR VSS}
+    }
+}
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -697,80 +736,21 @@ proc place_row {gap devices {x 0}} {
     return $x
 }
 
-# channel above each row: one m4 track per net, m3 stubs up to it
-# signal tracks alternate with quiet ones, so that the two halves of a differential net never run side by side
-# wide nets take the lowest tracks, which keeps their stubs short, each followed by a quiet one
-proc track_order {nets} {
-    global quiet_nets wide_nets balanced clock_pairs
-    set nets [lsort -unique $nets]
-
-    # balanced pairs stand mirrored about a VSS track, the first pair innermost, under a VDD track
-    set lows {}
-    set highs {}
-    foreach pair $balanced {
-        lassign $pair a b
-        if {$a in $nets && $b in $nets} {
-            set lows [linsert $lows 0 $a]
-            lappend highs $b
-        }
-    }
-    if {[llength $lows]} {
-        set order [concat $lows [lmap net {VSS} {if {$net ni $nets} continue; set net}] $highs \
-            [lmap net {VDD} {if {$net ni $nets} continue; set net}]]
-        return [concat $order [lmap net $nets {if {$net in $order} continue; set net}]]
-    }
-
-    # complementary clocks take the lowest tracks side by side, so that every stub above crosses both
-    # and a plate sampled by a transmission gate gets no net charge from their edges
-    set clocks {}
-    foreach pair $clock_pairs {
-        lassign $pair a b
-        if {$a in $nets && $b in $nets} {lappend clocks $a $b}
-    }
-    set wide {}
-    set signals {}
-    set quiet {}
-    foreach net $nets {
-        if {$net in $clocks} continue
-        if {$net in $wide_nets} {
-            lappend wide $net
-        } elseif {$net in $quiet_nets} {
-            lappend quiet $net
-        } else {
-            lappend signals $net
-        }
-    }
-    set half [expr {([llength $signals] + 1) / 2}]
-    set first [lrange $signals 0 $half-1]
-    set second [lrange $signals $half end]
-    set signals {}
-    foreach a $first b $second {
-        lappend signals $a
-        if {$b ne ""} {lappend signals $b}
-    }
-    set order $clocks
-    if {[llength $clocks] && [llength $quiet]} {
-        lappend order [lindex $quiet 0]
-        set quiet [lrange $quiet 1 end]
-    }
-    foreach net [concat $wide $signals] {
-        lappend order $net
-        if {[llength $quiet]} {
-            lappend order [lindex $quiet 0]
-            set quiet [lrange $quiet 1 end]
-        }
-    }
-    return [concat $order $quiet]
-}
-
-# a stub of a balanced pair runs up to the higher of the pair's two tracks, so that both nets carry
-# the same stub length
-proc route_channel {index} {
-    global stubs tracks track_pitch rowtop wide_nets balanced
+# wiring: a channel above each row holds one metal4 track per net of the row, in the order of the
+# cell's track list; wide nets get an empty track on each side, and a stub of a balanced pair runs
+# up to the higher of the pair's two tracks, so that both nets carry the same stub length
+proc draw_channel {index} {
+    global stubs tracks track_pitch rowtop wide_nets balanced track_list
     set y [expr {$rowtop + 1.5}]
     set tracks($index) [dict create]
+    set order [lindex $track_list $index]
+    set nets [lsort -unique [lmap stub $stubs($index) {lindex $stub 0}]]
+    foreach net $nets {
+        if {$net ni $order} {error "net $net has no place in the track list of channel $index"}
+    }
     set previous 0
-    foreach net [track_order [lmap stub $stubs($index) {lindex $stub 0}]] {
+    foreach net $order {
+        if {$net ni $nets} continue
         set wide [expr {$net in $wide_nets}]
         if {($wide || $previous) && [dict size $tracks($index)]} {set y [expr {$y + $track_pitch}]}
         dict set tracks($index) $net $y
@@ -780,16 +760,16 @@ proc route_channel {index} {
     foreach stub $stubs($index) {
         lassign $stub net column ybot layer
         set ty [dict get $tracks($index) $net]
-        set top $ty
+        set high $ty
         foreach pair $balanced {
             if {$net ni $pair} continue
             foreach other $pair {
-                if {[dict exists $tracks($index) $other]} {set top [expr {max($top, [dict get $tracks($index) $other])}]}
+                if {[dict exists $tracks($index) $other]} {set high [expr {max($high, [dict get $tracks($index) $other])}]}
             }
         }
         switch $layer {
             metal3 {
-                rect metal3 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$top + 0.3}]
+                rect metal3 [expr {$column - 0.15}] $ybot [expr {$column + 0.15}] [expr {$high + 0.3}]
                 rect via3 [expr {$column - 0.15}] $ty [expr {$column + 0.15}] [expr {$ty + 0.3}]
             }
             metal5 {
@@ -806,111 +786,65 @@ proc route_channel {index} {
     return [expr {$y + 1.5}]
 }
 
-# a net in two channels, or a port, gets a metal5 trunk near the middle of its stubs;
-# trunks keep clear of each other and of the metal5 that the capacitor row brings up
-# a net with anchors (x and top of a metal3 trunk above) gets its trunks there, run up to a via stack
-# on the anchor's lowest track
-proc route_trunks {ports {anchors {}}} {
-    global stubs tracks channels trunk_pitch wide_nets balanced mirror_axis axis_nets
-    set channel_count [dict create]
-    set columns [dict create]
-    set blocked {}
-    foreach index $channels {
-        foreach net [dict keys $tracks($index)] {dict incr channel_count $net}
-        foreach stub $stubs($index) {
-            lassign $stub net column ybot layer
-            dict lappend columns $net $column
-            if {$layer ne "metal3"} {lappend blocked [list [expr {$column - 0.9}] [expr {$column + 0.9}]]}
-        }
+# a net in two channels, or a port, climbs a metal5 trunk with a via4 on each of its tracks: where
+# the cell places it (x, and the top of a via stack above, or "" for its highest track), else in a
+# bank beside the rows, right or left, in the order in which the nets first appear in the track
+# lists; each track runs from its stubs to its trunks, and a port is labelled on its first trunk
+proc draw_trunks {ports side {places {}}} {
+    global stubs tracks channels trunk_pitch wide_nets track_list row_ends
+    if {$side eq "right"} {
+        set step $trunk_pitch
+        set x [expr {[tcl::mathfunc::max {*}$row_ends] + 1.5}]
+    } else {
+        set step [expr {-$trunk_pitch}]
+        set x -1.5
     }
-    set placed {}
     set trunk_x [dict create]
     set labelled {}
-    foreach net [lsort [dict keys $channel_count]] {
-        set low {}
-        set high {}
-        foreach index $channels {
+    set bank {}
+    foreach net [concat {*}$track_list] {
+        if {$net ni $bank} {lappend bank $net}
+    }
+    foreach net $bank {
+        set ys [lmap index $channels {
             if {![dict exists $tracks($index) $net]} continue
-            set ty [dict get $tracks($index) $net]
-            if {$low eq "" || $ty < $low} {set low $ty}
-            if {$high eq "" || $ty > $high} {set high [expr {$ty + 0.3}]}
+            dict get $tracks($index) $net
+        }]
+        if {![llength $ys] || ([llength $ys] < 2 && $net ni $ports && ![dict exists $places $net])} continue
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $places $net]} {
+            set spots [dict get $places $net]
+        } else {
+            if {$net in $wide_nets} {set x [expr {$x + $step}]}
+            set spots [list [list $x ""]]
+            set x [expr {$x + $step}]
+            if {$net in $wide_nets} {set x [expr {$x + $step}]}
         }
-        set span($net) [list $low $high]
-        if {![dict exists $anchors $net]} continue
-        foreach anchor [dict get $anchors $net] {
-            lassign $anchor x top
-            rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$top + 0.3}]
-            rect via4 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$top + 0.3}]
-            lappend placed [list $x $low [expr {$top + 0.3}] $net]
-            dict lappend trunk_x $net $x
-        }
-    }
-    # in a mirrored cell the axis nets take their trunks on the axis first, and the second net of a
-    # balanced pair takes the mirror image of the first one's place
-    set order [lsort [dict keys $channel_count]]
-    if {$mirror_axis ne ""} {
-        set order [concat [lmap net $order {if {$net ni $axis_nets} continue; set net}] \
-            [lmap net $order {if {$net in $axis_nets} continue; set net}]]
-    }
-    foreach net $order {
-        if {[dict exists $trunk_x $net]} continue
-        if {[dict get $channel_count $net] < 2 && $net ni $ports} continue
-        lassign $span($net) low high
-        set sorted [lsort -real [dict get $columns $net]]
-        set middle [lindex $sorted [expr {[llength $sorted] / 2}]]
-        set sense 1
-        if {$mirror_axis ne ""} {
-            if {$net in $axis_nets} {set middle $mirror_axis}
-            foreach pair $balanced {
-                if {$net ni $pair} continue
-                foreach partner $pair {
-                    if {$partner ne $net && [dict exists $trunk_x $partner]} {
-                        set middle [expr {2 * $mirror_axis - [lindex [dict get $trunk_x $partner] 0]}]
-                        set sense -1
-                    }
-                }
+        foreach spot $spots {
+            lassign $spot tx top
+            # at least 0.6 um long, for the metal5 minimum area
+            if {$top eq ""} {set top $high}
+            rect metal5 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] [expr {max($top, $high, $low + 0.3) + 0.3}]
+            foreach ty [concat $ys $top] {
+                rect via4 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.3}]
             }
+            dict lappend trunk_x $net $tx
         }
-        for {set k 0} {1} {incr k} {
-            set x [snap [expr {$middle + $sense * ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $trunk_pitch}]]
-            set free 1
-            foreach interval $blocked {
-                lassign $interval a b
-                if {$x > $a && $x < $b} {set free 0; break}
-            }
-            foreach other $placed {
-                lassign $other ox olow ohigh onet
-                set clearance $trunk_pitch
-                if {$net in $wide_nets || $onet in $wide_nets} {set clearance [expr {2 * $trunk_pitch}]}
-                if {abs($x - $ox) < $clearance && $low < $ohigh + 0.6 && $high > $olow - 0.6} {set free 0; break}
-            }
-            if {$free} break
+        if {$net in $ports} {
+            set tx [lindex $spots 0 0]
+            box values [snap [expr {$tx - 0.15}]]um [snap $low]um [snap [expr {$tx + 0.15}]]um [snap [expr {$low + 0.3}]]um
+            label $net c metal5
+            port make
         }
-        lappend placed [list $x $low $high $net]
-        dict lappend trunk_x $net $x
-        rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$high + 0.3}]
     }
-    dict for {net xs} $trunk_x {
-        if {$net ni $ports} continue
-        set x [lindex $xs 0]
-        set low [lindex $span($net) 0]
-        box values [snap [expr {$x - 0.15}]]um [snap $low]um [snap [expr {$x + 0.15}]]um [snap [expr {$low + 0.3}]]um
-        label $net c metal5
-        port make
-    }
-
     foreach index $channels {
         dict for {net ty} $tracks($index) {
             set xs [lmap stub $stubs($index) {
                 if {[lindex $stub 0] ne $net} continue
                 lindex $stub 1
             }]
-            if {[dict exists $trunk_x $net]} {
-                foreach x [dict get $trunk_x $net] {
-                    lappend xs $x
-                    rect via4 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] [expr {$ty + 0.3}]
-                }
-            }
+            if {[dict exists $trunk_x $net]} {lappend xs {*}[dict get $trunk_x $net]}
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
             rect metal4 $x1 $ty $x2 [expr {$ty + 0.3}]
@@ -937,7 +871,7 @@ proc read_kit_cells {} {
 # their unit, where TopVia1 and via4 drop them onto tracks in the gap above the row, so that no top-plate
 # track runs under another capacitor's bottom plate
 # the gap right of a unit keeps TopMetal1 spacing (1.64 um) between a strap and the next unit's plate
-proc array_section {size pitch_y grid xstart trunk_side shields {order {}}} {
+proc array_section {size pitch_y grid xstart trunk_side {order {}}} {
     global array_trunks
     set cell [generate [string map {. p} cmim_$size] cap_cmim w $size l $size doports 1]
     load $cell
@@ -972,32 +906,17 @@ proc array_section {size pitch_y grid xstart trunk_side shields {order {}}} {
             set ty [expr {$ty + $spread}]
         }
 
-        # top-plate tracks in the gap above the row: between VSS shields 1.2 um apart where the section
-        # has shields, else spread over the gap, the highest low enough that its strap keeps TopMetal1
-        # spacing to the row above
-        set gap [expr {$pitch_y - $plate}]
-        if {$shields} {
-            set ty [expr {$y + $plate + 0.3}]
-            lappend tracks VSS $ty
-            foreach net $tops {
-                set ty [expr {$ty + 1.2}]
-                lappend tracks $net $ty
-            }
-            lappend tracks VSS [expr {$ty + 1.2}]
-        } else {
-            set low [expr {$y + $plate + 0.6}]
-            set high [expr {$y + $plate + min(4.05, $gap - 1.7)}]
-            set k 0
-            foreach net $tops {
-                if {[llength $tops] == 1} {
-                    set center [expr {$y + $plate + $gap / 2.0}]
-                } else {
-                    set center [expr {$low + ($high - $low) * $k / ([llength $tops] - 1)}]
-                }
-                lappend tracks $net [expr {$center - 0.15}]
-                incr k
-            }
+        # top-plate tracks in the gap above the row, between VSS shields 1.2 um apart: the highest
+        # bottom-plate track of a row (Cd in the sampling rows, the output in the feedback rows) would
+        # otherwise couple to the top-plate track above it and add to that capacitor alone, which put
+        # the drawn Cs/Cd ratio 1% low
+        set ty [expr {$y + $plate + 0.3}]
+        lappend tracks VSS $ty
+        foreach net $tops {
+            set ty [expr {$ty + 1.2}]
+            lappend tracks $net $ty
         }
+        lappend tracks VSS [expr {$ty + 1.2}]
         foreach net [concat $unders $tops] {
             if {$net ni $section_nets && $net ne "VSS"} {lappend section_nets $net}
             if {$net in $tops && $net ni $section_tops} {lappend section_tops $net}
@@ -1006,22 +925,20 @@ proc array_section {size pitch_y grid xstart trunk_side shields {order {}}} {
     }
 
     # trunks beside the section or in a spine between its middle columns, one per net, 2 um apart;
-    # with shields, each top-plate trunk stands between VSS trunks
+    # each top-plate trunk stands between VSS trunks
     if {![llength $order]} {
         foreach net $section_nets {
             if {$net ni $section_tops} {lappend order $net}
         }
         lappend order VSS
         foreach net $section_tops {
-            lappend order $net
-            if {$shields} {lappend order VSS}
+            lappend order $net VSS
         }
     }
     set span [expr {2.0 * [llength $order] + 0.6}]
     set spine_after $columns
     set width [expr {$columns * $pitch_x}]
     switch $trunk_side {
-        left {set trunk [expr {$xstart - $span + 0.3}]}
         right {set trunk [expr {$xstart + $width + 0.9}]}
         spine {
             set spine_after [expr {$columns / 2 - 1}]
@@ -1124,17 +1041,15 @@ proc draw_cap_array {} {
     units microns
     set main [array_grid $main_rows $main_patterns $main_last $main_nets 1]
     set estimator [array_grid $estimator_rows $estimator_patterns "" $estimator_nets 1]
-    # the main section shields its top-plate tracks too: the highest bottom-plate track of a row (Cd in
-    # the sampling rows, the output in the feedback rows) would otherwise couple to the top-plate track
-    # above it and add to that capacitor alone, which put the drawn Cs/Cd ratio 1% low
-    set right [array_section $main_unit $main_pitch $main 0 spine 1 $main_trunks]
-    array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right 1
+    set right [array_section $main_unit $main_pitch $main 0 spine $main_trunks]
+    array_section $estimator_unit $estimator_pitch $estimator [expr {$right + 0.5}] right
 }
 
 # rows from the bottom, each with its channel above; returns the top of the last channel
 proc draw_rows {cell rows {starts {}}} {
-    global top row rowy rowtop stubs tracks channels row_ends
+    global top row rowy rowtop stubs tracks channels row_ends track_lists track_list
     set top $cell
+    set track_list [dict get $track_lists $cell]
     load $top
     units microns
     set rowy 0
@@ -1149,21 +1064,30 @@ proc draw_rows {cell rows {starts {}}} {
         if {$start eq ""} {set start 0}
         lappend row_ends [place_row $gap $devices $start]
         lappend channels $row
-        set rowy [route_channel $row]
+        set rowy [draw_channel $row]
         incr row
     }
     return $rowy
 }
 
+# the signal nets climb between the cmfb capacitors near the middle of their stubs, at the places
+# that the earlier drawing's search gave them, since a trunk in the bank would lengthen each of their
+# tracks by up to 130 um: the outputs, the folding and cascode nodes, the boosters' gates, the inputs
+# and the cmfb plates; the bias, clock and supply nets climb in the bank
+set ota_trunks {CB0P 4.485 CT0P 17.58 CT1P 40.42 CMSENSE 48.38 VOP 51.76 CB1P 55.8 GA 60.7 SP 62.6
+    GB 63.84 SN 66.54 CB0N 66.72 VON 74.16 FP 81.34 CT0N 83.1 FN 84.48 VIP 103.47 CT1N 104.94
+    VIN 106.92 CB1N 121.32}
+
 proc draw_ota {} {
-    global ota_rows ota_ports
+    global ota_rows ota_ports ota_trunks
     draw_rows ota $ota_rows
-    route_trunks $ota_ports
+    draw_trunks $ota_ports right [dict map {net x} $ota_trunks {list [list $x ""]}]
     select top cell
     gds write ota.gds
 }
 
-# every array net runs on its own trunks from the switch channels up to the array's trunks;
+# every array net runs on its own trunks from the switch channels up to the array's trunks, and the
+# bank stands left of the rows, where the gates and the estimators' reset switches begin;
 # ports that no device uses get a labelled metal5 pad right of the rows
 proc draw_sc_network {} {
     global sc_rows sc_ports array_trunks
@@ -1171,14 +1095,14 @@ proc draw_sc_network {} {
     set base [expr {$height + 2.0}]
     box values 0 0 0 0
     getcell cap_array child 0 0 parent 0 ${base}um
-    set anchors [dict create]
+    set places [dict create]
     dict for {net ends} $array_trunks {
         foreach end $ends {
             lassign $end x low
-            dict lappend anchors $net [list $x [expr {$base + $low}]]
+            dict lappend places $net [list $x [expr {$base + $low}]]
         }
     }
-    set routed [route_trunks $sc_ports $anchors]
+    set routed [draw_trunks $sc_ports left $places]
     select top cell
     lassign [box values] - y x
     set x [expr {$x + 2.0}]
@@ -1196,11 +1120,16 @@ proc draw_sc_network {} {
 
 # the comparator is drawn twice: first to measure its rows, then with every row centred on the
 # widest, so that the two halves of each row mirror each other about one axis
+# its trunks stand about that axis: the tail on it, each balanced pair mirrored, and the clock and
+# supplies twice, mirrored, since one trunk beside the axis would cross the tracks of one half only
+# and its coupling would be an offset
+set comparator_trunks {TAIL 0 CLK {-1.2 1.2} VSS {-1.8 1.8} VDD {-2.4 2.4} DP -3.6 DN 3.6
+    INP -4.8 INN 4.8 NP -8.4 NN 8.4 OUT -10.8 CLR 10.8}
+
 proc draw_comparator {} {
-    global comparator_rows comparator_ports comparator_pairs balanced row_ends mirror_axis
-    global track_pitch trunk_pitch channels tracks
+    global comparator_rows comparator_ports comparator_pairs comparator_trunks balanced row_ends
+    global track_pitch trunk_pitch
     set balanced $comparator_pairs
-    set pitches [list $track_pitch $trunk_pitch]
 
     # tracks and trunks at the closest pitch that keeps metal spacing, since the stubs of the latch
     # and drain nodes climb past every track below their own
@@ -1213,26 +1142,13 @@ proc draw_comparator {} {
     load scratch
     cellname delete comparator
     draw_rows comparator $comparator_rows $starts
-    set mirror_axis [expr {$widest / 2.0}]
-
-    # clock and supplies each get two trunks mirrored about the axis, since a single trunk beside the
-    # axis crosses the tracks of one half only and its coupling would be an offset
-    set anchors [dict create]
-    foreach net {CLK VSS VDD} offset {1.2 1.8 2.4} {
-        set top {}
-        foreach index $channels {
-            if {![dict exists $tracks($index) $net]} continue
-            set ty [dict get $tracks($index) $net]
-            if {$top eq "" || $ty > $top} {set top $ty}
-        }
-        foreach sense {-1 1} {
-            dict lappend anchors $net [list [snap [expr {$mirror_axis + $sense * $offset}]] $top]
-        }
-    }
-    route_trunks $comparator_ports $anchors
-    set mirror_axis ""
+    set places [dict map {net offsets} $comparator_trunks {
+        lmap offset $offsets {list [snap [expr {$widest / 2.0 + $offset}]] ""}
+    }]
+    draw_trunks $comparator_ports right $places
     set balanced {}
-    lassign $pitches track_pitch trunk_pitch
+    set track_pitch 1.0
+    set trunk_pitch 1.0
     select top cell
     gds write comparator.gds
 }
@@ -1240,15 +1156,12 @@ proc draw_comparator {} {
 proc draw_bias {} {
     global bias_rows bias_ports
     draw_rows bias $bias_rows
-    route_trunks $bias_ports
+    draw_trunks $bias_ports right
     select top cell
     gds write bias.gds
 }
 
 set balanced {}
-set clock_pairs {{P1D P1DB} {P2E P2EB}}
-set mirror_axis ""
-set axis_nets {TAIL}
 read_kit_cells
 draw_ota
 draw_cap_array
