@@ -182,9 +182,10 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` on 2026-12-22 in a clean clone of commit
-ea8391a with an empty HOME, which ran ``signoff run`` on both configurations, unless a row names
-another run. Both ended SIGNOFF PASS: ``signoff/stage.toml`` with DRC, LVS and extraction of the
-drawn cells, and ``signoff/modulator.toml`` with all 22 rows and all four planted faults. The source says what was simulated. "Extracted" rows simulate the drawn ota,
+e678f58 with an empty HOME, the first with the router-free drawing, which ran ``signoff run`` on
+both configurations, unless a row names another run. Both ended SIGNOFF PASS: ``signoff/stage.toml``
+with DRC, LVS and extraction of the drawn cells, and ``signoff/modulator.toml`` with all 22 rows and
+all four planted faults. The source says what was simulated. "Extracted" rows simulate the drawn ota,
 sc_network and comparator with their extracted capacitance (layout/extract.tcl) and the bias and
 clock generators from their schematics; signoff prints these rows as met on the schematic because
 those two cells are not drawn. "Model" rows come from the real-number model, whose parameters the
@@ -205,24 +206,24 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - sinc2 result error at +0.25 V, first conversion and after wake-up (% of FS)
      - 0.5 max
      - extracted
-     - 0.0904, 0.0904
-     - 0.0778, 0.0778
-     - 0.0638, 0.0916
-     - 0.1187, 0.1187
+     - 0.1362, 0.1344
+     - 0.1199, 0.1197
+     - 0.1081, 0.1079
+     - 0.1238, 0.1238
    * - integrator swing, transient peak (V)
      - 0.45 max
      - extracted
-     - 0.331
-     - 0.324
-     - 0.332
-     - 0.320
+     - 0.327
+     - 0.315
+     - 0.326
+     - 0.304
    * - model against transistors, first sinc2 result (% of FS)
      - 0.2 max
      - model, extracted
-     - 0.0302
-     - 0.0428
-     - 0.0848
-     - 0.0175
+     - 0.0317
+     - 0.0480
+     - 0.0598
+     - 0.0442
    * - OTA DC gain with integrator load (dB)
      - 60 min
      - extracted
@@ -233,45 +234,45 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - OTA phase margin, worst of both phases and both stage loads (deg)
      - 60 min
      - extracted
-     - 80.4
-     - 80.7
-     - 87.0
-     - 77.5
+     - 81.7
+     - 81.7
+     - 87.5
+     - 78.9
    * - common-mode feedback phase margin (deg)
      - 45 min
      - extracted
-     - 84.0
-     - 78.3
-     - 83.3
-     - 85.7
+     - 83.8
+     - 78.1
+     - 83.1
+     - 85.4
    * - OTA 0.1% settling from the start of phi2 (ns)
      - 40 max
      - extracted
-     - 27.2
-     - 30.7
-     - 35.7
-     - 29.1
+     - 27.6
+     - 31.5
+     - 36.1
+     - 28.5
    * - estimator decision 1 mV beyond the trip point (ns)
      - 3 max
      - extracted
-     - 1.44
-     - 2.11
-     - 2.29
-     - 1.18
+     - 1.45
+     - 2.12
+     - 2.30
+     - 1.20
    * - wake-up from EN, bias within 1% and common modes within 10 mV (us)
      - 2 max
      - extracted
-     - 0.91
+     - 0.92
      - 0.80
      - 0.90
-     - 1.33
+     - 1.32
    * - active VDDA current (uA)
      - 800 max at tt
      - extracted
-     - 636
-     - 608
-     - 623
-     - 669
+     - 640
+     - 613
+     - 627
+     - 675
    * - power-down VDDA current (uA)
      - 5 max at ff_hot
      - extracted
@@ -296,38 +297,38 @@ mismatch rows ran 30 fixed-seed samples at tt.
    * - high estimator comparator offset at the estimator input, mean and 3 sigma (mV)
      - ±40
      - extracted
-     - -29.3 to 31.7
+     - -29.5 to 31.2
      -
      -
      -
    * - low estimator comparator offset, mean and 3 sigma (mV)
      - ±40
      - extracted
-     - -34.2 to 25.7
+     - -34.1 to 25.3
      -
      -
      -
    * - peak SQNDR at OSR 64 after calibration, thermal noise excluded (dB)
      - 72 min (78 stretch)
      - model
-     - 87.45
-     - 86.79
-     - 85.80
-     - 85.37
+     - 82.32
+     - 84.09
+     - 82.50
+     - 80.29
    * - SQNDR before calibration, pins 2% low (dB)
      -
      - model
-     - 58.33
-     - 58.70
-     - 58.39
-     - 58.12
+     - 58.09
+     - 58.00
+     - 58.08
+     - 58.72
    * - in-band input noise, an estimate from .noise (uV rms)
      - 60 max (stretch)
      - extracted
-     - 441.8
-     - 299.3
-     - 348.9
-     - 587.8
+     - 441.4
+     - 298.9
+     - 348.5
+     - 587.3
    * - logic bench failures, reset test unknown outputs (count)
      - 0 max
      - RTL
@@ -343,8 +344,19 @@ mismatch rows ran 30 fixed-seed samples at tt.
      -
      -
 
-The input noise estimate is dominated by the first OTA's flicker noise and misses the stretch
-row, which gates nothing. The quantizer's decision is due only at the next CLK rise. On the
+Against the CI run of commit ea8391a, on the earlier drawing of the same cells, the sinc2 result
+error rose from 0.064 to 0.119% of full scale to 0.108 to 0.136%, and the calibrated peak SQNDR
+fell from 85.37 to 87.45 dB to 80.29 to 84.09 dB; both rows are still met. The calibration search
+ends at BETA_D2 codes 1.4 to 3.8% below the matched ones (about 32,800) here, and that run's
+ended 0.3 to 7% below them. Neither change was traced to its cause.
+
+The input noise estimate misses the stretch row, which gates nothing. A breakdown of its tt run
+by device and noise mechanism (a copy of the noise deck on the netlists of commit e678f58, its
+first .noise printed device by device) puts 125 of the 130 uV of in-band noise at the OTA's input
+on the gate-current shot noise of the input pair and of the switches at the virtual grounds, which
+the held phase integrates without bound at low frequency, 35 uV on flicker noise of the OTA's
+devices and 3 uV on their thermal noise. The method is therefore being corrected (next issue), and
+the figure in this table is not yet a fair estimate. The quantizer's decision is due only at the next CLK rise. On the
 schematics it decided in 1.1 to 2.0 ns at 1 mV. On the extracted cells the comparator_timing bench's
 quantizer pass, with 1 mV of differential input, gives no decision at the four corners and the ten
 crossings. Copies of that bench at tt show that the extracted quantizer trips between 1 and 5 mV.
@@ -353,9 +365,9 @@ cells).
 
 Outside CI, ``make crossings`` ran the shortest bench of each block at ten crossings of the corners
 (slow devices cold and hot, fast devices hot at 1.08 V, devices against passives, and sf and fs) on
-the netlists of commit a0497b6. All 48 runs met every row that they judge, with the extracted OTA
-at 62.4 dB of gain, 77.0 degrees of phase margin and 34.0 ns of settling at worst, and the
-estimator comparators at 2.30 ns (design notes, Crossings on the extracted cells).
+the netlists of commit e678f58. All 48 runs met every row that they judge, with the extracted OTA
+at 62.4 dB of gain, 78.4 degrees of phase margin and 34.3 ns of settling at worst, and the
+estimator comparators at 2.31 ns (design notes, Crossings on the extracted cells).
 
 Further characteristics
 -----------------------
@@ -371,34 +383,34 @@ Further characteristics
      - ff_hot
      - Run
    * - DC gain error with the calibrated pins, % (model)
-     - -0.410
-     - -0.406
-     - -0.548
-     - -0.393
+     - -0.438
+     - -0.445
+     - -0.631
+     - -0.464
      - CI run above
    * - calibrated ALPHA_D1, BETA_D1 (model)
-     - 32714, 32703
-     - 32717, 32922
-     - 32697, 32493
-     - 32713, 33250
+     - 32709, 32747
+     - 32710, 32959
+     - 32684, 32213
+     - 32701, 33133
      - CI run above
    * - calibrated ALPHA_D2, BETA_D2 (model)
-     - 32425, 30737
-     - 32484, 30474
-     - 32328, 32673
-     - 32768, 30944
+     - 32768, 31716
+     - 32625, 32347
+     - 32768, 31533
+     - 32768, 31956
      - CI run above
    * - VDDA power converting, mW
-     - 0.763
-     - 0.656
-     - 0.673
-     - 0.883
+     - 0.768
+     - 0.662
+     - 0.677
+     - 0.891
      - CI run above
    * - first stage offset at the input, no mismatch (capacitor bench), mV
-     - -0.39
-     - -0.35
-     - -0.32
-     - -0.48
+     - -0.51
+     - -0.45
+     - -0.42
+     - -0.55
      - CI run above, model bench
 
 With the pins at one the DC result is exact to within the first stage's offset and the OTA's
@@ -521,9 +533,10 @@ the build of commit af1df18.
      -
      -
 
-The whole of ``.ci/run`` in the CI run above took 84.0 minutes on 8 cores and 527.9 CPU-minutes,
-and the next run, of commit 6d42f0a with the same circuit and benches, 81.0 minutes and 497.3,
-against a budget of 200 CPU-minutes, which is not met. The conversion alone needs about 290
+The whole of ``.ci/run`` in the CI run of commit ea8391a took 84.0 minutes on 8 cores and 527.9
+CPU-minutes, the run of commit 6d42f0a 81.0 minutes and 497.3, and the CI run above, of commit
+e678f58, 46.7 minutes and 280.2 on the same kind of machine, whose ngspice ran each cycle about
+1.7 times as fast that day, against a budget of 200 CPU-minutes, which is not met. The conversion alone needs about 290
 CPU-minutes at four corners (design notes, CPU time of the whole run).
 
 Plots

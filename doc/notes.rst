@@ -405,6 +405,15 @@ took 3,232 to 3,779 s each by ngspice's own clock. The next whole run, in a clea
 figure of the modulator's rows to the digits printed. Four runs of about a minute each of a copy of
 the comparator timing bench ran beside it for part of that time.
 
+The run of commit e678f58 (the router-free drawing), in a clean clone with an empty HOME, took
+280.2 CPU-minutes (16,725 s user, 88 s system) and 46.7 minutes on 8 cores, and printed 167 passed,
+0 failed. ``make crossings`` ran beside it all the time (one ngspice run at a time), with a few
+single-bench runs. Its eight conversion runs took 1,877 to 2,138 s each by ngspice's own clock,
+against 3,232 to 3,779 s in the run of ea8391a, so the machine ran each cycle about 1.7 times as
+fast with the same deck options. The filer of the next issue reports 197 CPU-minutes and 31.7
+minutes for a run of eea50ce on another 8-core machine. The budget's figure is thus a property of
+the machine as much as of the project, and it stays unmet on this one.
+
 Timestep too small
 ------------------
 
@@ -666,6 +675,64 @@ The common-mode feedback's phase margin was at least 78.7 degrees.
 ``signoff sim`` labels these rows "met on the schematic", although the netlists that it simulated
 were the extracted ones (the run folder's ota netlist holds 397 wiring capacitors, the schematic none).
 
+After the router-free drawing (commit e678f58, Drawn core below), ``make crossings`` was run whole
+again in a clean clone of that commit, one run at a time beside its CI run. All 48 runs gave their
+figures, and every row they judge was met. The switch, start-up and clock generator benches read as
+before (the bias error 0% at all six crossings of process and passives). The rows of the drawn
+cells read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA gain (dB), PM (deg), settling (ns), CMFB PM (deg)
+     - Estimator decision (ns)
+     - Capacitor gain error (%), offset (mV)
+   * - ss, 1.08 V, 0 C, typical passives
+     - 65.7, 82.5, 29.6, 78.5
+     - 2.11
+     - -0.044, -0.55
+   * - ss, 1.08 V, 100 C, typical passives
+     - 63.1, 87.1, 34.3, 83.5
+     - 2.31
+     - -0.044, -0.51
+   * - ff, 1.08 V, 100 C, bcs passives
+     - 63.4, 80.6, 29.8, 85.6
+     - 1.57
+     - -0.057, -0.62
+   * - ss, 1.08 V, 0 C, bcs passives
+     - 65.7, 83.6, 28.0, 79.0
+     - 2.14
+     - -0.050, -0.67
+   * - ss, 1.08 V, 100 C, bcs passives
+     - 62.4, 86.8, 32.9, 84.0
+     - 2.29
+     - -0.049, -0.61
+   * - ff, 1.32 V, 100 C, wcs passives
+     - 65.7, 78.4, 31.6, 84.7
+     - 1.20
+     - -0.015, -0.36
+   * - sf, 1.08 V, 0 C
+     -
+     - 1.71
+     -
+   * - fs, 1.08 V, 0 C
+     -
+     - 1.66
+     -
+   * - sf, 1.32 V, 100 C
+     -
+     - 1.43
+     -
+   * - fs, 1.32 V, 100 C
+     -
+     - 1.38
+     -
+
+The worst figures are 62.4 dB of gain, 78.4 degrees of phase margin, 34.3 ns of settling, 78.5
+degrees of common-mode phase margin and a decision in 2.31 ns, against 62.4 dB, 77.0 degrees, 34.0
+ns, 78.7 degrees and 2.30 ns on the earlier drawing. The quantizer again gave no decision at 1 mV.
+
 Drawn core
 ----------
 
@@ -678,12 +745,44 @@ about a VSS spine, so that each capacitor keeps its centroid at the middle of th
 estimator section holds the four estimator networks in 2.6 um units. In both sections the top-plate
 tracks run between VSS shields. The switches sit in rows under the array.
 
-The script is not the short, router-free drawing that the project's layout rules ask for. It has
-1,258 lines, and it wires each row through a channel of one metal4 track a net, with metal5 trunks
-whose places a search finds (track_order, route_channel and route_trunks), which makes it a small
-channel router of its own. It stays as it is because every extracted row of the modulator and the
-stage configurations was signed off on this drawing, and a drawing without that wiring would be a
-new layout of all four cells, with DRC, LVS and every extracted row to run again. This is open.
+The wiring follows lists written in the script, and nothing in it searches. Each row has a channel
+above it with one metal4 track a net, in the order that the script lists for that channel, and
+metal3 stubs climb from the devices to their tracks. A net in two channels, or a port, climbs a
+metal5 trunk with a via on each of its tracks. The trunk stands at a place that the cell lists (the
+OTA's signal nets between its cmfb capacitors, the array's own trunks in sc_network, and the
+comparator's trunks mirrored about the axis of its input pair), or else in a bank beside the rows,
+one place a net and three for a wide net, in the order in which the nets first appear in the lists.
+The script has 1,171 lines, about 300 of them the device, array, track and trunk tables.
+
+Up to commit eea50ce the script chose each channel's order by a rule and searched for a free place
+for each trunk (track_order, route_channel and route_trunks), which made it a small channel router,
+and the project's layout rules exclude one. Commit e678f58 took that code out. The channel orders
+and the places of the OTA's trunks that the script now lists are the ones that the rule and the
+search had given, so the sensitive nets keep their wiring. The bank took every other trunk. The
+attempts on the way, each judged with single benches at one corner:
+
+1. The bank right of sc_network's rows: its trunks fell on the estimator section's trunks, and DRC
+   found 6 metal5 spacing errors. Fix: the bank stands left of the rows.
+2. One track order for all channels of a cell, written anew, and every trunk of the OTA and the
+   bias generator in the bank. In the capacitor bench at tt the two corrections read 0.5991 and
+   0.60218 V and the gain error -0.187 %. The likely cause, which the next attempt supports: the
+   steering gates' tracks (GAN, GAP) lay next to Cd's top-plate tracks (TDN, TDP) in the channel
+   under the array, so each decision coupled into a top plate. signoff's extraction gave 1,643 fF
+   of OTA wiring against 1,132 on the drawing of eea50ce, with 10 to
+   28 fF more on SN, SP and the outputs, and the ota bench read 36.58 ns of settling at ss_hot
+   (35.7 in the CI run of 6d42f0a). One of the comparator bench's 30 samples stopped with
+   timestep too small.
+3. One order a cell that keeps the earlier orders of sc_network's two channels next to the array,
+   and the OTA's signal trunks at the earlier places. The capacitor bench came back to 0.60105 and
+   0.60086 V and -0.022 %, but the estimator's nominal offsets at tt (``--samples 0``) moved from
+   +2.5 and -4.5 mV on the earlier drawing to +10.5 and -11.5 mV, and with 30 samples the low
+   comparator read -41.4 mV against ±40. Cause: in the two lowest channels the plate tracks of
+   each comparator's two networks now ran side by side (BAHN to BAHP 0.6 to 9.5 fF, BALN to
+   BALP 3.9 to 13.7 fF in the project's extraction), while the summing nodes kept their wiring to
+   0.2 fF. Fix: an order for each channel, the earlier drawing's. The nominal offsets then read
+   +1.5 and -4.5 mV, the 30-sample offsets -29.5 to 31.2 mV (high) and -34.1 to 25.3 mV (low),
+   where the earlier drawing gave -29.3 to 31.7 and -34.2 to 25.7 mV, and the capacitor bench
+   0.60104 and 0.60086 V and -0.0245 %.
 
 .. list-table::
    :header-rows: 1
@@ -694,31 +793,36 @@ new layout of all four cells, with DRC, LVS and every extracted row to run again
      - LVS
      - Extracted wiring (fF)
    * - ota
-     - 135.5 x 187.6
+     - 156.3 x 187.6
      - no violation
      - 70 devices, 16 ports
-     - 1132
+     - 1298
    * - sc_network
-     - 223.8 x 351.8
+     - 259.4 x 351.8
      - no violation
      - 272 devices, 30 ports
-     - 2883
+     - 3160
    * - comparator
-     - 73.4 x 56.9
+     - 41.7 x 56.0
      - no violation
      - 33 devices, 7 ports
-     - 171
+     - 157
    * - bias
-     - 134.8 x 138.7
+     - 159.7 x 138.4
      - no violation
      - 32 devices, 9 ports
-     - 416
+     - 764
 
-These are the figures of ``signoff run signoff/stage.toml`` in the CI run of commit 1c6dbae (see
-the README), which ended SIGNOFF PASS. Its one row, the OTA's settling with the OTA, both arrays
-and the bias generator extracted, read 27.0 ns at tt, 30.5 ns at ss_cold, 35.4 ns at ss_hot and
-28.9 ns at ff_hot (limit 40). The planted layout fault leaves the top-plate strap off one Cf unit, and LVS
-reports the floating plate.
+These are the figures of ``signoff run signoff/stage.toml`` on the tree of commit e678f58. That run
+ended SIGNOFF PASS in 3.0 minutes and 10.1 CPU-minutes, and the CI run of that commit repeated every
+figure to the digits printed. Its one row, the OTA's settling with the
+OTA, both arrays and the bias generator extracted, read 28.2 ns at tt, 32.0 ns at ss_cold, 36.6 ns
+at ss_hot and 29.3 ns at ff_hot (limit 40). The earlier drawing read 27.0, 30.5, 35.4 and 28.9 ns
+in the CI run of 1c6dbae. The bank made the OTA 20.8 um wider, sc_network 35.6 um wider and the
+bias generator 24.9 um wider than the earlier drawing (135.5, 223.8 and 134.8 um). signoff's
+extraction of the drawing of eea50ce gave 1,132, 2,983, 157 and 416 fF of wiring to the four cells
+in the order of the table; the bias generator's extra wiring is on its bias and supply nets. The planted
+layout fault leaves the top-plate strap off one Cf unit, and LVS reports the floating plate.
 
 The schematics of the drawn cells hold no estimated wire loads, because LVS refuses them. The
 loads they held (amplifier outputs, the array's outputs and phase lines, the bias routes) now sit

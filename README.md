@@ -32,43 +32,44 @@ feedback goes to the digital integrators only. A sinc2 decimator by 64 gives one
 Every row of `signoff/modulator.toml` simulates the drawn ota, sc_network and comparator with their
 extracted capacitance (layout/extract.tcl), and the bias and clock generators from their
 schematics. The figures below come from one run of `.ci/run` on 2026-12-22 in a clean clone of
-commit ea8391a with an empty HOME. `signoff run signoff/stage.toml` and `signoff run
-signoff/modulator.toml` both ended SIGNOFF PASS (all 22 rows and all four planted faults), and the
-run printed 167 passed, 0 failed. The full table, with every row at every corner and
-its source, is in the datasheet (doc/datasheet.rst, Results).
+commit e678f58 with an empty HOME, the first with the router-free drawing (design notes, Drawn
+core). `signoff run signoff/stage.toml` and `signoff run signoff/modulator.toml` both ended
+SIGNOFF PASS (all 22 rows and all four planted faults), and the run printed 167 passed, 0 failed.
+The full table, with every row at every corner and its source, is in the datasheet
+(doc/datasheet.rst, Results).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | extracted | 0.0904, 0.0904 | 0.0778, 0.0778 | 0.0638, 0.0916 | 0.1187, 0.1187 |
-| integrator swing, transient peak (V) | 0.45 max | extracted | 0.331 | 0.324 | 0.332 | 0.320 |
-| model against transistors (% of FS) | 0.2 max | model, extracted | 0.0302 | 0.0428 | 0.0848 | 0.0175 |
+| sinc2 result error, first conversion and after wake-up (% of FS) | 0.5 max | extracted | 0.1362, 0.1344 | 0.1199, 0.1197 | 0.1081, 0.1079 | 0.1238, 0.1238 |
+| integrator swing, transient peak (V) | 0.45 max | extracted | 0.327 | 0.315 | 0.326 | 0.304 |
+| model against transistors (% of FS) | 0.2 max | model, extracted | 0.0317 | 0.0480 | 0.0598 | 0.0442 |
 | OTA DC gain (dB) | 60 min | extracted | 66.7 | 65.7 | 63.3 | 64.8 |
-| OTA phase margin (deg) | 60 min | extracted | 80.4 | 80.7 | 87.0 | 77.5 |
-| CMFB phase margin (deg) | 45 min | extracted | 84.0 | 78.3 | 83.3 | 85.7 |
-| OTA 0.1% settling (ns) | 40 max | extracted | 27.2 | 30.7 | 35.7 | 29.1 |
-| estimator decision at 1 mV (ns) | 3 max (own row) | extracted | 1.44 | 2.11 | 2.29 | 1.18 |
-| wake-up from EN (us) | 2 max | extracted | 0.91 | 0.80 | 0.90 | 1.33 |
-| active VDDA current (uA) | 800 max at tt | extracted | 636 | 608 | 623 | 669 |
+| OTA phase margin (deg) | 60 min | extracted | 81.7 | 81.7 | 87.5 | 78.9 |
+| CMFB phase margin (deg) | 45 min | extracted | 83.8 | 78.1 | 83.1 | 85.4 |
+| OTA 0.1% settling (ns) | 40 max | extracted | 27.6 | 31.5 | 36.1 | 28.5 |
+| estimator decision at 1 mV (ns) | 3 max (own row) | extracted | 1.45 | 2.12 | 2.30 | 1.20 |
+| wake-up from EN (us) | 2 max | extracted | 0.92 | 0.80 | 0.90 | 1.32 |
+| active VDDA current (uA) | 800 max at tt | extracted | 640 | 613 | 627 | 675 |
 | power-down VDDA current (uA) | 5 max at ff_hot | extracted | 0.18 | 0.13 | 0.31 | 2.66 |
 | bias current error after a 100 us ramp (%) | 1 max | schematic | 0 | 0 | 0 | 0 |
 | first OTA offset, mean and 3 sigma (mV) | ±12 | extracted | -4.40 to 4.37 | | | |
-| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.3 to 31.7 | | | |
-| low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | extracted | -34.2 to 25.7 | | | |
-| peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 87.45 | 86.79 | 85.80 | 85.37 |
-| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 441.8 | 299.3 | 348.9 | 587.8 |
+| high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.5 to 31.2 | | | |
+| low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | extracted | -34.1 to 25.3 | | | |
+| peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 82.32 | 84.09 | 82.50 | 80.29 |
+| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 441.4 | 298.9 | 348.5 | 587.3 |
 | logic bench failures and reset test unknown outputs | 0 max | RTL | 0 and 0 | | | |
 | routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.228, 0.192, 0 | | | |
 
-The next run of `.ci/run`, in a clean clone of commit 6d42f0a with the same circuit and benches, repeated these figures to the digits printed, and took 81.0 minutes on 8 cores and 497.3 CPU-minutes (user and system time), against 200 CPU-minutes and the 30 minutes that CI aims at. The conversion alone takes about 85 CPU-minutes a corner for its two runs at reltol 5e-4, which puts the budget out of reach (design notes, CPU time of the whole run). The model bench takes about 6 CPU-minutes a corner, the flow about 12, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time) with that figure.
+That run took 46.7 minutes on 8 cores and 280.2 CPU-minutes (16,725 s user and 88 s system time), against 200 CPU-minutes and the 30 minutes that CI aims at; `make crossings` (one ngspice run at a time) and a few single-bench runs ran beside it. The previous drawing's run of commit 6d42f0a took 81.0 minutes and 497.3 CPU-minutes on this kind of machine, and a run of commit eea50ce on another 8-core machine, reported with the next issue, took 31.7 minutes and 197 CPU-minutes, so the figure depends on the machine as much as on the project. In this run the conversion's two runs at reltol 5e-4 each reported 31 to 36 minutes of analysis time at every corner (design notes, CPU time of the whole run). The model bench takes about 6 CPU-minutes a corner, the flow about 12, and the faults rerun the ota and model benches at every corner. The CPU time of each bench is in the datasheet (CPU time of the benches). On a 2-core machine this CI would not finish in 120 minutes, and the budget stands on `signoff/pending` (cpu_time) with these figures.
 
 ![Drawn cells: ota, sc_network, comparator and bias](layout/core.png)
 
 | Drawn cell | Size (um) | Devices (LVS) |
 |---|---|---|
-| ota | 135.5 x 187.6 | 70 |
-| sc_network | 223.8 x 351.8 | 272 |
-| comparator | 41.7 x 55.0 | 33 |
-| bias | 134.8 x 138.7 | 32 |
+| ota | 156.3 x 187.6 | 70 |
+| sc_network | 259.4 x 351.8 | 272 |
+| comparator | 41.7 x 56.0 | 33 |
+| bias | 159.7 x 138.4 | 32 |
 
 ### Model
 
@@ -80,9 +81,9 @@ excluded. The figures come from the same CI run:
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 87.45 | 86.79 | 85.80 | 85.37 |
-| SQNDR before calibration (dB) | | 58.33 | 58.70 | 58.39 | 58.12 |
-| DC gain error with the calibrated pins (%) | | -0.410 | -0.406 | -0.548 | -0.393 |
+| peak SQNDR at OSR 64 after calibration (dB), up to full scale | 72 min (78 stretch) | 82.32 | 84.09 | 82.50 | 80.29 |
+| SQNDR before calibration (dB) | | 58.09 | 58.00 | 58.08 | 58.72 |
+| DC gain error with the calibrated pins (%) | | -0.438 | -0.445 | -0.631 | -0.464 |
 
 ### Digital path
 
