@@ -823,8 +823,8 @@ proc draw_trunks {ports side {places {}}} {
         }
         foreach spot $spots {
             lassign $spot tx top
-            # at least 0.6 um long, for the metal5 minimum area
             if {$top eq ""} {set top $high}
+            # at least 0.6 um long, for the metal5 minimum area
             rect metal5 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] [expr {max($top, $high, $low + 0.3) + 0.3}]
             foreach ty [concat $ys $top] {
                 rect via4 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.3}]
