@@ -81,15 +81,20 @@ lcm cmdc cms 1e12
 op
 let tk = v(tempc) + 273.15
 
-* phi2 is the integrating phase and sets the estimate
-noise v(outp, outn) vnin dec 10 10 1g
+* phi2 is the integrating phase and sets the estimate. The in-band run writes its input-referred
+* noise device by device (the last argument of noise) to noise_band.txt, which
+* scripts/noise_estimate.tcl splits into mechanisms. The run above the band gives the output noise
+* that the sampling folds into the band, over the noise gain at the band edge; it starts at the
+* band edge because the held phase integrates the gate and junction current noise at the virtual
+* grounds without bound at low frequency, which would swamp it
+noise v(outp, outn) vnin dec 10 78125 1g
 setplot noise1
-let gain_lf = onoise_spectrum[20] / inoise_spectrum[20]
-setplot noise2
-let wide = onoise_total / noise1.gain_lf
-noise v(outp, outn) vnin dec 20 10 78125
+let gain_edge = onoise_spectrum[0] / inoise_spectrum[0]
+* ngspice ends a sweep at its last point below the stop frequency, which from 10 Hz at 20 points a
+* decade is 70.8 kHz; from 9.83536 Hz the 78th point is the band edge, 78125 Hz
+noise v(outp, outn) vnin dec 20 9.83536 78126 1
 setplot noise4
-let band = inoise_total
+print all > noise_band.txt
 
 * phi1, printed for reference
 alter vp1 dc = op1.v(vdd)
@@ -102,33 +107,33 @@ alter vp2d dc = 0
 alter vp2db dc = op1.v(vdd)
 alter vp2e dc = 0
 alter vp2eb dc = op1.v(vdd)
-noise v(outp, outn) vnin dec 20 10 78125
+noise v(outp, outn) vnin dec 20 9.83536 78126
 setplot noise6
 
-* the amplifier's in-band noise, plus the rest of its sampled noise folded into the band,
-* referred to the input through (Cs + Cd) / Cs: the top plates are reset to VCMI, not to
-* the virtual ground, so nothing cancels it
+* scripts/noise_estimate.tcl takes the amplifier's in-band noise, plus its noise above the band
+* folded into the band, and refers it to the input through (Cs + Cd) / Cs: the top plates
+* are reset to VCMI, not to the virtual ground, so nothing cancels it
 let osr = 64
 let cs = 350e-15
 let cd = 800e-15
 let kt = 1.380649e-23 * op1.tk
 let refer = (cs + cd) / cs
-let ota_v2 = refer^2 * (noise4.band^2 + (noise2.wide^2 - noise4.band^2) / osr)
 
 * kT/C of Cs, sampled and transferred, and of Cd, differential, folded into the band
 let ktc_v2 = (2 * 2 * kt / cs + 2 * 2 * kt * cd / cs^2) / osr
-
-let input_uv = 1e6 * sqrt(ota_v2 + ktc_v2)
-let ota_uv = 1e6 * sqrt(ota_v2)
 let ktc_uv = 1e6 * sqrt(ktc_v2)
-let ota_band_phi2_uv = 1e6 * noise4.band
+
+* the held in-band figures of phi2 and phi1 with every mechanism, for reference
+let ota_band_phi2_uv = 1e6 * noise4.inoise_total
 let ota_band_phi1_uv = 1e6 * inoise_total
-let ota_wide_uv = 1e6 * noise2.wide
-echo "input_uv = $&input_uv"
-echo "ota_uv = $&ota_uv"
+let ota_above_uv = 1e6 * noise2.onoise_total / noise1.gain_edge
+let gain = noise1.gain_edge
+echo "gain_edge = $&gain"
+echo "refer = $&refer"
+echo "osr = $&osr"
 echo "ktc_uv = $&ktc_uv"
 echo "ota_band_phi2_uv = $&ota_band_phi2_uv"
 echo "ota_band_phi1_uv = $&ota_band_phi1_uv"
-echo "ota_wide_uv = $&ota_wide_uv"
+echo "ota_above_uv = $&ota_above_uv"
 .endc
 .end

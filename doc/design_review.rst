@@ -226,6 +226,18 @@ Review of the first landing
        and 0.71 V at ss_hot, so the peaks lose gain for a few nanoseconds while the held outputs
        stay inside the range. The integrator swing row judges the result.
      - ota bench (output headroom figures); conversion bench (swing_v)
+   * - 26
+     - The in-band noise estimate read 299 to 588 uV, where the sampled kT/C of Cs and Cd gives
+       about 50 uV: is the method or the circuit at fault?
+     - the figure was not a fair estimate
+     - The method, three times over (design notes, In-band noise estimate): the held phase
+       integrated the gate and junction current noise at the virtual grounds, the folded part held
+       the same currents, and the band ended at 70.8 kHz. The estimate now leaves those currents
+       out and prints them apart, folds only the noise above the band, and sweeps to 78125 Hz.
+       It reads 124.5 to 154.9 uV, flicker noise of the OTA's input pair and gain boosters first,
+       and still misses the stretch row.
+     - tests/noise_estimate.test (resistor-1: a 10 kOhm resistor through the same sweep and script
+       reads sqrt(4kTR df); split, estimate and broken cases); noise bench at every corner
 
 Checked and holding in the first review: the signs and cycle indices of the analog and digital
 equations, the correction size (Cd/Cf) Vref = 2 Vref, the feedback factor of 0.23, the output

@@ -1070,6 +1070,52 @@ input to VCM, because the estimator top plates float in phi1.
 A linear frequency grid in .noise overstated the flicker band about five times. The noise bench
 uses a decade grid and 1e12 H DC paths.
 
+In-band noise estimate
+----------------------
+
+The stretch row read 299 to 588 uV in the CI runs of ea8391a and e678f58, against about 50 uV
+that the sampled kT/C of Cs and Cd alone gives. A copy of the noise deck at tt on the netlists of
+e678f58 printed its in-band run device by device (the last argument of ngspice's noise, then
+``print all``). Of the 130 uV at the OTA's input in the held phi2, 125 uV was the shot noise of gate
+and junction currents: four top-plate switches at the virtual grounds gave 56 uV each and the
+input pair 40 uV a side, all through the PSP model's gate current sources (igs, igd). Flicker noise
+of the OTA's devices gave 35 uV and their thermal noise 3.5 uV. Three faults of the method came out:
+
+1. Cause: the held phase is an integrator with no DC path but the 1e12 H inductors, so a noise
+   current into a virtual ground reaches the output as i/(2 pi f Cf), without bound as f falls, and
+   the deck referred it to the input through the flat gain of a voltage at the OTA's input. In
+   the sampled circuit the same current adds its charge over a cycle, i T, like a signal charge
+   Cs V, so a gate current of 1 nA (2qI of shot noise) would give about 1.4 uV in the band. Fix:
+   scripts/noise_estimate.tcl splits each device's noise into flicker, thermal (the rest of its
+   total) and gate and junction currents, leaves the currents out of the estimate and prints their
+   held figure apart (leakage_held_uv).
+2. Cause: the folded part took the output noise from 10 Hz to 1 GHz over the gain at 1 kHz, so
+   it held the same integrated currents, and over the wrong gain: in the band the output total
+   was 8.6 times the input-referred one, against a gain of 4.4 at 1 kHz, so the gain is higher at
+   the lowest frequencies, where the currents' noise lies. Fix: the run for the folded part starts
+   at the band edge, 78125 Hz, and divides by the gain there (4.35 at tt).
+3. Cause: ngspice ends a decade sweep at its last point below the stop frequency, 70.8 kHz from
+   10 Hz at 20 points a decade, so the band was 9% short. Fix: the band run starts at 9.83536 Hz,
+   whose 78th point is 78125 Hz. tests/noise_estimate.test runs a 10 kOhm resistor through the
+   same sweep and script and reads sqrt(4kTR df) = 3.598 uV to 1%.
+
+ngspice 45 prints each device's output noise too, but in the wide run those did not add up to the
+total (1.92 mV against 1.21 mV at tt), and some of its component names carry another component's
+value: the input-referred channel noise of a PSP device (idid) read the device's output total, and
+a kit resistor's body thermal noise read above its own total. So the script takes only
+input-referred totals and the flicker and current components, whose sums it checks (the devices
+within 1% of the run's total, and a device's flicker and currents within its own), and it takes
+thermal noise as what is left of each device's total.
+
+With the three fixes, ``signoff sim signoff/modulator.toml noise`` on the netlists of commit
+e678f58 reads 133.5 uV at tt, 124.5 at ss_cold, 153.6 at ss_hot and 154.9 at ff_hot. At tt that
+is 49.3 uV of kT/C and 124.1 uV from the OTA: 35.2 uV of its in-band noise at its input (flicker
+35.0, thermal 3.7) and 109.5 uV above the band folded by 64, referred to the input by (Cs + Cd)/Cs
+= 23/7. The largest in-band contributors are the flicker noise of the input pair M1 and M2 (16.3 uV a
+side) and of the four input devices of the two gain boosters, MB0A, MB0B, MB1A and MB1B (9.8 to
+9.9 uV each); the folding current sinks M3A and M3B follow with about 7 uV each.
+The row is still missed by a factor of 2 to 2.6; bringing it down is the next step.
+
 Digital path in d_cosim
 -----------------------
 
