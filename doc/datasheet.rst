@@ -322,13 +322,13 @@ mismatch rows ran 30 fixed-seed samples at tt.
      - 58.00
      - 58.08
      - 58.72
-   * - in-band input noise, an estimate from .noise (uV rms)
+   * - in-band input noise, an estimate from .noise (uV rms; CI run of 97fcc31)
      - 60 max (stretch)
      - extracted
-     - 441.4
-     - 298.9
-     - 348.5
-     - 587.3
+     - 133.5
+     - 124.5
+     - 153.6
+     - 154.9
    * - logic bench failures, reset test unknown outputs (count)
      - 0 max
      - RTL
@@ -350,13 +350,18 @@ fell from 85.37 to 87.45 dB to 80.29 to 84.09 dB; both rows are still met. The c
 ends at BETA_D2 codes 1.4 to 3.8% below the matched ones (about 32,800) here, and that run's
 ended 0.3 to 7% below them. Neither change was traced to its cause.
 
-The input noise estimate misses the stretch row, which gates nothing. A breakdown of its tt run
-by device and noise mechanism (a copy of the noise deck on the netlists of commit e678f58, its
-first .noise printed device by device) puts 125 of the 130 uV of in-band noise at the OTA's input
-on the gate-current shot noise of the input pair and of the switches at the virtual grounds, which
-the held phase integrates without bound at low frequency, 35 uV on flicker noise of the OTA's
-devices and 3 uV on their thermal noise. The method is therefore being corrected (next issue), and
-the figure in this table is not yet a fair estimate. The quantizer's decision is due only at the next CLK rise. On the
+The input noise estimate misses the stretch row, which gates nothing. Its figures come from the
+CI run of commit 97fcc31, which corrected the method (design notes, In-band noise estimate): the
+held phase integrated the gate and junction current noise at the virtual grounds without bound
+at low frequency, which gave 299 to 588 uV before. The estimate is the amplifier's noise at its
+input in the band, and its noise above the band folded by 64, referred to the input by
+(Cs + Cd)/Cs, with the sampled kT/C of Cs and Cd added (47 to 55 uV). At tt that is 49.3 uV of
+kT/C and 124.1 uV from the OTA, whose in-band part at its input is 35.0 uV of flicker and 3.7 uV
+of thermal noise. The flicker noise of the input pair and of the gain boosters' input devices
+leads. The current noise that the held phase integrates is printed apart (83 to 132 uV there);
+in the sampled circuit it adds only its charge over a cycle, about 1.4 uV for 1 nA of gate
+current.
+The quantizer's decision is due only at the next CLK rise. On the
 schematics it decided in 1.1 to 2.0 ns at 1 mV. On the extracted cells the comparator_timing bench's
 quantizer pass, with 1 mV of differential input, gives no decision at the four corners and the ten
 crossings. Copies of that bench at tt show that the extracted quantizer trips between 1 and 5 mV.
@@ -428,6 +433,18 @@ netlists of commit a0497b6, 99 CPU-minutes) puts the first stage's offset at the
 of 1.46 mV). The same samples put the gain error between -0.135 and +0.057%, with a mean of
 -0.032% and a sigma of 0.046%. The mean comes from the 30 samples' printed offsets and gain errors,
 and signoff printed the spread and the sigma. No conversion with mismatch was simulated.
+
+The project's extraction merges the parallel fingers of a device into one instance with m, so a
+merged device takes one mismatch draw where the drawn fingers would take one each. The offset bench
+was run at tt with 30 samples on an extraction that keeps every finger apart (a copy of
+layout/netlist.tcl without the merge, on the drawing of commit 97fcc31, outside CI). Its first OTA
+offset had a sigma of 1.25 mV over 29 samples, and one sample stopped at its operating point, against
+1.46 mV over 30 samples on the merged netlist in the CI run of e678f58 (mean and 3 sigma -3.80 to
++3.72 mV against -4.40 to +4.37 mV). The merged netlist reads about 16% higher, which is within the
+spread of a sigma taken from 30 samples (about ±13%), so in this run the merge made the row no
+more optimistic than the drawn fingers would, and no finer statement can be made from it. That
+extraction split every device of the OTA, the input pair (8 fingers of 8 um a side) among them, so
+the run does not tell the pair's share apart; the comparator rows were not run this way.
 
 The digital path's power is not simulated: the conversion bench runs it in d_cosim.
 

@@ -238,6 +238,22 @@ Review of the first landing
        and still misses the stretch row.
      - tests/noise_estimate.test (resistor-1: a 10 kOhm resistor through the same sweep and script
        reads sqrt(4kTR df); split, estimate and broken cases); noise bench at every corner
+   * - 27
+     - The extraction merges parallel fingers into one instance with m, so a merged device takes
+       one mismatch draw where the drawn fingers would take several.
+     - the mismatch rows could read optimistic
+     - They do not in the one run made: with every finger of the OTA apart, the first OTA's offset
+       had a sigma of 1.25 mV over 29 samples against 1.46 mV merged, a difference within the
+       spread of a sigma from 30 samples (datasheet, Further characteristics).
+     - offset bench at tt with 30 samples on an unmerged copy of the extraction, outside CI
+   * - 28
+     - The CPU budget holds on one machine and not on another (197 CPU-minutes against 528 for
+       the same .ci/run), and no run prints each bench's CPU time.
+     - CI may not finish on a 2-core machine
+     - Open. signoff/pending (cpu_time) carries the figures of both machines and of the latest
+       run here. ngspice's rusage prints elapsed and analysis times but no CPU time, so a
+       per-bench figure from the benches' own logs is not built yet.
+     - CI runs of e678f58 and 97fcc31 (user and system time of the whole .ci/run)
 
 Checked and holding in the first review: the signs and cycle indices of the analog and digital
 equations, the correction size (Cd/Cf) Vref = 2 Vref, the feedback factor of 0.23, the output

@@ -413,6 +413,9 @@ against 3,232 to 3,779 s in the run of ea8391a, so the machine ran each cycle ab
 fast with the same deck options. The filer of the next issue reports 197 CPU-minutes and 31.7
 minutes for a run of eea50ce on another 8-core machine. The budget's figure is thus a property of
 the machine as much as of the project, and it stays unmet on this one.
+The next run, of commit 97fcc31 (the corrected noise estimate), took 266.4 CPU-minutes (15,895 s
+user, 87 s system) and 42.6 minutes with nothing else of the project running beside it but one
+offset bench of 30 samples, and printed 179 passed, 0 failed.
 
 Timestep too small
 ------------------

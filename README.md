@@ -35,7 +35,10 @@ schematics. The figures below come from one run of `.ci/run` on 2026-12-22 in a 
 commit e678f58 with an empty HOME, the first with the router-free drawing (design notes, Drawn
 core). `signoff run signoff/stage.toml` and `signoff run signoff/modulator.toml` both ended
 SIGNOFF PASS (all 22 rows and all four planted faults), and the run printed 167 passed, 0 failed.
-The full table, with every row at every corner and its source, is in the datasheet
+The input noise row comes from the next run, of commit 97fcc31 (the corrected noise estimate,
+design notes, In-band noise estimate), which repeated every other figure to the digits printed,
+ended SIGNOFF PASS on both configurations and printed 179 passed, 0 failed, in 42.6 minutes and
+266.4 CPU-minutes. The full table, with every row at every corner and its source, is in the datasheet
 (doc/datasheet.rst, Results).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
@@ -56,7 +59,7 @@ The full table, with every row at every corner and its source, is in the datashe
 | high estimator comparator offset, mean and 3 sigma (mV) | ±40 | extracted | -29.5 to 31.2 | | | |
 | low estimator comparator offset, mean and 3 sigma (mV) | ±40 (own row) | extracted | -34.1 to 25.3 | | | |
 | peak SQNDR at OSR 64 after calibration (dB) | 72 min (78 stretch) | model | 82.32 | 84.09 | 82.50 | 80.29 |
-| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 441.4 | 298.9 | 348.5 | 587.3 |
+| in-band input noise, an estimate from .noise (uV rms, stretch) | 60 max | extracted | 133.5 | 124.5 | 153.6 | 154.9 |
 | logic bench failures and reset test unknown outputs | 0 max | RTL | 0 and 0 | | | |
 | routed digital path: setup slack, hold slack (ns), violations | 0, 0 min; 0 max | stock flow | 23.228, 0.192, 0 | | | |
 
