@@ -552,9 +552,11 @@ the build of commit af1df18.
 
 The whole of ``.ci/run`` in the CI run of commit ea8391a took 84.0 minutes on 8 cores and 527.9
 CPU-minutes, the run of commit 6d42f0a 81.0 minutes and 497.3, and the CI run above, of commit
-e678f58, 46.7 minutes and 280.2 on the same kind of machine, whose ngspice ran each cycle about
-1.7 times as fast that day, against a budget of 200 CPU-minutes, which is not met. The conversion alone needs about 290
-CPU-minutes at four corners (design notes, CPU time of the whole run).
+e678f58, 46.7 minutes and 280.2 on the same kind of machine, where each conversion cycle took
+about 1.7 times less wall time that day, and the run of commit 97fcc31 42.6 minutes and 266.4,
+against a budget of 200 CPU-minutes, which is not met. The conversion alone needed about 290
+CPU-minutes at four corners on the machine where that was measured (design notes, CPU time of the
+whole run).
 
 Plots
 -----

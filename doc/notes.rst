@@ -409,8 +409,11 @@ The run of commit e678f58 (the router-free drawing), in a clean clone with an em
 280.2 CPU-minutes (16,725 s user, 88 s system) and 46.7 minutes on 8 cores, and printed 167 passed,
 0 failed. ``make crossings`` ran beside it all the time (one ngspice run at a time), with a few
 single-bench runs. Its eight conversion runs took 1,877 to 2,138 s each by ngspice's own clock,
-against 3,232 to 3,779 s in the run of ea8391a, so the machine ran each cycle about 1.7 times as
-fast with the same deck options. The filer of the next issue reports 197 CPU-minutes and 31.7
+against 3,232 to 3,779 s in the run of ea8391a, so each cycle took about 1.7 times less time with
+the same deck options. That clock is wall time, not CPU time: a transient run pinned to one core
+beside a busy loop on the same core read 97.3 s of "Total analysis time" against 49.1 s of user
+time from /usr/bin/time. ngspice's rusage prints no CPU time, so the benches' own logs give no
+CPU figure yet. The filer of the next issue reports 197 CPU-minutes and 31.7
 minutes for a run of eea50ce on another 8-core machine. The budget's figure is thus a property of
 the machine as much as of the project, and it stays unmet on this one.
 The next run, of commit 97fcc31 (the corrected noise estimate), took 266.4 CPU-minutes (15,895 s
