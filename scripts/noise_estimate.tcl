@@ -51,13 +51,21 @@ proc noise_estimate::mechanisms {values prefix} {
         string range $name [string length ${prefix}_total_] end
     }]
     # a device total is a name of which no other name is a prefix followed by _
+    set known [dict create]
+    foreach name $names {dict set known $name 1}
     set devices {}
+    set parts [dict create]
     foreach name $names {
-        set part 0
-        foreach other $names {
-            if {$other ne $name && [string match "${other}_*" $name]} {set part 1; break}
+        set owner ""
+        foreach index [regexp -all -indices -inline {_} $name] {
+            set head [string range $name 0 [lindex $index 0]-1]
+            if {[dict exists $known $head]} {set owner $head; break}
         }
-        if {!$part} {lappend devices $name}
+        if {$owner eq ""} {
+            lappend devices $name
+        } else {
+            dict lappend parts $owner [string range $name [string length ${owner}_] end]
+        }
     }
     if {![llength $devices]} {error "no device in the block"}
     set result {}
@@ -66,11 +74,11 @@ proc noise_estimate::mechanisms {values prefix} {
         set device_total [single $values ${prefix}_total_$device]
         set flicker 0.0
         set current 0.0
-        foreach name $names {
-            if {![string match "${device}_*" $name]} continue
-            set part [string range $name [string length ${device}_] end]
+        set own {}
+        if {[dict exists $parts $device]} {set own [dict get $parts $device]}
+        foreach part $own {
             set square 0.0
-            foreach value [dict get $values ${prefix}_total_$name] {
+            foreach value [dict get $values ${prefix}_total_${device}_$part] {
                 set square [expr {$square + $value ** 2}]
             }
             if {[string match *flicker* $part] || [string match *1/f* $part] || [string match *1overf* $part]} {
