@@ -419,6 +419,10 @@ the machine as much as of the project, and it stays unmet on this one.
 The next run, of commit 97fcc31 (the corrected noise estimate), took 266.4 CPU-minutes (15,895 s
 user, 87 s system) and 42.6 minutes with nothing else of the project running beside it but one
 offset bench of 30 samples, and printed 179 passed, 0 failed.
+The run of commit b7f3a1c (the noise post script made faster, 11 to 0.4 CPU-seconds a corner),
+with nothing else running, took 223.2 CPU-minutes (13,321 s user, 71 s system) and 34.8 minutes,
+printed 179 passed, 0 failed, ended SIGNOFF PASS on both configurations, and repeated every figure
+of the modulator's rows to the digits printed.
 
 Timestep too small
 ------------------
