@@ -826,7 +826,7 @@ proc draw_trunks {ports side {places {}}} {
             if {$top eq ""} {set top $high}
             # at least 0.6 um long, for the metal5 minimum area
             rect metal5 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] [expr {max($top, $high, $low + 0.3) + 0.3}]
-            foreach ty [concat $ys $top] {
+            foreach ty [lsort -unique -real [concat $ys $top]] {
                 rect via4 [expr {$tx - 0.15}] $ty [expr {$tx + 0.15}] [expr {$ty + 0.3}]
             }
             dict lappend trunk_x $net $tx
@@ -1130,6 +1130,7 @@ proc draw_comparator {} {
     global comparator_rows comparator_ports comparator_pairs comparator_trunks balanced row_ends
     global track_pitch trunk_pitch
     set balanced $comparator_pairs
+    set pitches [list $track_pitch $trunk_pitch]
 
     # tracks and trunks at the closest pitch that keeps metal spacing, since the stubs of the latch
     # and drain nodes climb past every track below their own
@@ -1147,8 +1148,7 @@ proc draw_comparator {} {
     }]
     draw_trunks $comparator_ports right $places
     set balanced {}
-    set track_pitch 1.0
-    set trunk_pitch 1.0
+    lassign $pitches track_pitch trunk_pitch
     select top cell
     gds write comparator.gds
 }
