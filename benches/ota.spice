@@ -28,27 +28,28 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 xbias vdd 0 iref pd ibp1 ibn1 ibp2 ibn2 vcmi bias
 
-* stage input u = +0.25 V differential
-vinp inpsrc 0 0.675
+* stage input u, +0.25 V differential for the loops and the first step
+.param input=0.25
+vinp inpsrc 0 {0.55 + input / 2}
 rinp inpsrc inp 1k
-vinn innsrc 0 0.425
+vinn innsrc 0 {0.55 - input / 2}
 rinn innsrc inn 1k
 
-* phases: phi1 at time zero, phi2 from 52 ns to 100 ns
+* phases: phi1 at time zero, phi2 from 52 ns to the end of the record
 * the dc values hold phi1 for the operating points and are altered for the phi2 ac runs
-vp1 p1src 0 dc {vdd} pulse({vdd} 0 50n 100p 100p 51.9n 100n)
-vp1b p1bsrc 0 dc 0 pulse(0 {vdd} 50n 100p 100p 51.9n 100n)
-vp1d p1dsrc 0 dc {vdd} pulse({vdd} 0 51n 100p 100p 50.9n 100n)
-vp1db p1dbsrc 0 dc 0 pulse(0 {vdd} 51n 100p 100p 50.9n 100n)
-vp2 p2src 0 dc 0 pulse(0 {vdd} 52n 100p 100p 47.9n 100n)
-vp2b p2bsrc 0 dc {vdd} pulse({vdd} 0 52n 100p 100p 47.9n 100n)
-vp2d p2dsrc 0 dc 0 pulse(0 {vdd} 53n 100p 100p 47.9n 100n)
-vp2db p2dbsrc 0 dc {vdd} pulse({vdd} 0 53n 100p 100p 47.9n 100n)
-vp2e p2esrc 0 dc 0 pulse(0 {vdd} 57n 100p 100p 42.9n 100n)
-vp2eb p2ebsrc 0 dc {vdd} pulse({vdd} 0 57n 100p 100p 42.9n 100n)
+vp1 p1src 0 dc {vdd} pwl(0 {vdd} 50n {vdd} 50.1n 0)
+vp1b p1bsrc 0 dc 0 pwl(0 0 50n 0 50.1n {vdd})
+vp1d p1dsrc 0 dc {vdd} pwl(0 {vdd} 51n {vdd} 51.1n 0)
+vp1db p1dbsrc 0 dc 0 pwl(0 0 51n 0 51.1n {vdd})
+vp2 p2src 0 dc 0 pwl(0 0 52n 0 52.1n {vdd})
+vp2b p2bsrc 0 dc {vdd} pwl(0 {vdd} 52n {vdd} 52.1n 0)
+vp2d p2dsrc 0 dc 0 pwl(0 0 53n 0 53.1n {vdd})
+vp2db p2dbsrc 0 dc {vdd} pwl(0 {vdd} 53n {vdd} 53.1n 0)
+vp2e p2esrc 0 dc 0 pwl(0 0 57n 0 57.1n {vdd})
+vp2eb p2ebsrc 0 dc {vdd} pwl(0 {vdd} 57n {vdd} 57.1n 0)
 
-* the high estimator decides at 51.5 ns, so the step carries the -0.6 V correction
-vehi ehisrc 0 dc 0 pwl(0 0 51.5n 0 51.6n {vdd} 102.5n {vdd} 102.6n 0)
+* the high estimator decides at 51.5 ns, so each step carries the -0.6 V correction
+vehi ehisrc 0 dc 0 pwl(0 0 51.5n 0 51.6n {vdd})
 rehi ehisrc ehi 200
 velo elosrc 0 0
 relo elosrc elo 200
@@ -277,9 +278,10 @@ echo "gain_db = $worst_gain"
 echo "phase_margin_deg = $worst_pm"
 echo "cm_phase_margin_deg = $worst_cm"
 
-* integrating step from the phi1 operating point, without the dc paths
-* The record runs 47.8 ns from the start of phi2, past the 40 ns limit, because the settling
-* script gives a step that has not settled the whole record.
+* integrating steps from the phi1 operating point, without the dc paths
+* phi2 is held for 250 ns, so that the last sample is the settled output and the settling script
+* judges the first 40 ns against it. The second step, at u = +0.55 V, is -0.12 V, where a
+* disturbance of fixed size weighs most against the 0.1 % band.
 alterparam transient = 1
 alterparam vgp0 = $vgp0
 alterparam vgn0 = $vgn0
@@ -287,20 +289,31 @@ alterparam cms0 = $cms0
 alterparam outp0 = $outp0
 alterparam outn0 = $outn0
 reset
-tran 20p 99.8n 52n 50p
+tran 0.1n 302n 52n 0.2n
 let vdiff = v(outpa) - v(outna)
 meas tran vstart find vdiff at=52n
-meas tran vend find vdiff at=99.8n
+meas tran vend find vdiff at=302n
 let step_v = vend - vstart
 echo "step_v = $&step_v"
 wrdata settle.dat vdiff
 
-* common-mode excursions of the step, phi2 edge charges included
+* common-mode excursions of the step within a 10 MHz phi2, edge charges included
 let outcm = (v(outpa) + v(outna)) / 2
 let incm = (v(ypa) + v(yna)) / 2
-meas tran step_out_cm_max_v max outcm
-meas tran step_out_cm_min_v min outcm
-meas tran step_input_cm_max_v max incm
+meas tran step_out_cm_max_v max outcm from=52n to=100n
+meas tran step_out_cm_min_v min outcm from=52n to=100n
+meas tran step_input_cm_max_v max incm from=52n to=100n
+
+alterparam input = 0.55
+reset
+tran 0.1n 302n 52n 0.2n
+let vdiff = v(outpa) - v(outna)
+meas tran vstart find vdiff at=52n
+meas tran vend find vdiff at=302n
+let step_small_v = vend - vstart
+echo "step_small_v = $&step_small_v"
+wrdata settle_small.dat vdiff
+alterparam input = 0.25
 
 * dc headroom, with the virtual grounds at the 0.29 V that the integrators settle to
 * The gain is the difference of two sweeps 10 uV apart at the input, so the outputs stay near

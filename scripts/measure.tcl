@@ -143,9 +143,11 @@ proc measure::settled_after {times values start final band} {
 }
 
 # Settling time of a step that begins at start, to a fraction (0.1 % by default) of the step.
-# The final value is the last sample. A step that is not inside the band for the last tenth of
-# the record after start has not shown that it settled, and is given that whole record. This is a
-# lower bound, so the record must run past any limit that the figure is held to.
+# The final value is the last sample, so the record must run until the output has stopped
+# moving. A record whose last quarter after start strays from the last sample by more than a
+# tenth of the band, or that is not inside the band for its last tenth, has not shown that it
+# settled, and is given that whole record. This is a lower bound, so the record must run past
+# any limit that the figure is held to.
 proc measure::settling_time {times values start {fraction 0.001}} {
     set final [lindex $values end]
     set initial [value_at $times $values $start]
@@ -158,6 +160,12 @@ proc measure::settling_time {times values start {fraction 0.001}} {
     set span [expr {[lindex $times end] - $start}]
     if {$settled > 0.9 * $span} {
         return $span
+    }
+    set steady_from [expr {$start + 0.75 * $span}]
+    foreach time $times value $values {
+        if {$time >= $steady_from && abs($value - $final) > 0.1 * $band} {
+            return $span
+        }
     }
     return $settled
 }

@@ -1,5 +1,6 @@
-# usage: tclsh scripts/settling.tcl FILE START_SECONDS
-# FILE is read from $SIGNOFF_DIR and holds the step as wrdata writes it
+# usage: tclsh scripts/settling.tcl START_SECONDS NAME=FILE ...
+# each FILE is read from $SIGNOFF_DIR and holds a step as wrdata writes it; settling_ns is the
+# slowest of them
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -8,10 +9,10 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: settling.tcl FILE START_SECONDS"
+if {[llength $argv] < 2} {
+    fail "usage: settling.tcl START_SECONDS NAME=FILE ..."
 }
-lassign $argv name start
+set start [lindex $argv 0]
 if {![info exists env(SIGNOFF_DIR)]} {
     fail "SIGNOFF_DIR is not set"
 }
@@ -19,10 +20,30 @@ if {![string is double -strict $start]} {
     fail "start is not a number: \"$start\""
 }
 
-if {[catch {
-    lassign [measure::read_waveform [file join $env(SIGNOFF_DIR) $name]] times values
-    set settled [measure::settling_time $times $values $start]
-} message]} {
-    fail $message
+set steps {}
+foreach argument [lrange $argv 1 end] {
+    if {![regexp {^([a-z][a-z0-9_]*)=(.+)$} $argument -> name file]} {
+        fail "expected NAME=FILE, got \"$argument\""
+    }
+    if {[dict exists $steps $name]} {
+        fail "step $name is given twice"
+    }
+    dict set steps $name $file
 }
-puts [format "settling_ns = %.3f" [expr {$settled * 1e9}]]
+
+set lines {}
+set worst {}
+dict for {name file} $steps {
+    if {[catch {
+        lassign [measure::read_waveform [file join $env(SIGNOFF_DIR) $file]] times values
+        set settled [measure::settling_time $times $values $start]
+    } message]} {
+        fail "$name: $message"
+    }
+    lappend lines [format "settling_%s_ns = %.3f" $name [expr {$settled * 1e9}]]
+    if {$worst eq "" || $settled > $worst} {
+        set worst $settled
+    }
+}
+puts [join $lines \n]
+puts [format "settling_ns = %.3f" [expr {$worst * 1e9}]]

@@ -22,6 +22,31 @@ proc exponential {tau start from to {span 100e-9}} {
     return [list $times $values]
 }
 
+# a fast step with a slow tail of share k, sampled every 0.1 ns
+proc two_exponentials {fast slow share start from to span} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= round($span / 0.1e-9)} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        set shape 1.0
+        if {$time >= $start} {
+            set shape [expr {(1 - $share) * exp(-($time - $start) / $fast)
+                + $share * exp(-($time - $start) / $slow)}]
+        }
+        lappend times $time
+        lappend values [expr {$to + ($from - $to) * $shape}]
+    }
+    return [list $times $values]
+}
+
+proc write_waveform {name times values} {
+    set text ""
+    foreach time $times value $values {
+        append text "$time $value\n"
+    }
+    return [makeFile $text $name]
+}
+
 proc write_case {name text} {
     set path [makeFile $text $name]
     return $path
@@ -142,6 +167,17 @@ test settling-10 {the unsettled figure counts from the given start} -body {
     lassign [exponential 30e-9 10e-9 0.5 0.2] times values
     measure::settling_time $times $values 25e-9
 } -match near -result {75e-9 1e-15}
+
+test settling-11 {a slow tail of 0.2 % of the step is measured against the settled value} -body {
+    # within 0.1 % once 0.002 exp(-t / 60 ns) has fallen to 0.001, at 60 ns ln 2
+    lassign [two_exponentials 2e-9 60e-9 0.002 10e-9 0.2 0.5 1e-6] times values
+    measure::settling_time $times $values 10e-9
+} -match near -result [list [expr {60e-9 * log(2)}] 0.05e-9]
+
+test settling-12 {the same tail cut 50 ns after start is given the whole record} -body {
+    lassign [two_exponentials 2e-9 60e-9 0.002 10e-9 0.2 0.5 60e-9] times values
+    measure::settling_time $times $values 10e-9
+} -match near -result {50e-9 1e-15}
 
 test settled-1 {a last sample outside the band fails} -body {
     lassign [exponential 2e-9 10e-9 0.2 0.5] times values
@@ -286,39 +322,74 @@ test results-3 {a missing result file fails} -body {
 
 set script [file join [file dirname [file normalize [info script]]] .. scripts settling.tcl]
 
-test script-1 {the script prints the settling time in ns} -body {
+test script-1 {the script prints each step's settling time in ns and the slowest} -body {
     set env(SIGNOFF_DIR) $cases
-    exec [info nameofexecutable] $script settle_exponential.dat 10e-9
-} -result {settling_ns = 13.816}
+    exec [info nameofexecutable] $script 10e-9 large=settle_exponential.dat
+} -result "settling_large_ns = 13.816\nsettling_ns = 13.816"
 
 test script-2 {a missing file exits non-zero and prints no figure} -body {
     set env(SIGNOFF_DIR) $cases
-    list [catch {exec [info nameofexecutable] $script no_such.dat 10e-9 2>@1} message] \
-        [regexp -line {^\s*settling_ns\s*=} $message]
+    list [catch {exec [info nameofexecutable] $script 10e-9 large=settle_exponential.dat \
+        small=no_such.dat 2>@1} message] [regexp -line {^\s*settling\w*_ns\s*=} $message]
 } -result {1 0}
 
 test script-3 {a garbled start exits non-zero} -body {
     set env(SIGNOFF_DIR) $cases
-    catch {exec [info nameofexecutable] $script settle_exponential.dat ten}
+    catch {exec [info nameofexecutable] $script ten large=settle_exponential.dat}
 } -result 1
 
 test script-4 {a garbled file exits non-zero} -setup {
     set path [write_case garbled.dat "0 0.1\n1e-9 nan?\n"]
     set env(SIGNOFF_DIR) [file dirname $path]
 } -body {
-    catch {exec [info nameofexecutable] $script garbled.dat 0}
+    catch {exec [info nameofexecutable] $script 0 large=garbled.dat}
 } -cleanup {
     removeFile garbled.dat
 } -result 1
 
 test script-5 {SIGNOFF_DIR unset exits non-zero} -body {
     unset -nocomplain env(SIGNOFF_DIR)
-    catch {exec [info nameofexecutable] $script settle_exponential.dat 10e-9}
+    catch {exec [info nameofexecutable] $script 10e-9 large=settle_exponential.dat}
 } -result 1
 
 test script-6 {an unsettled step prints the whole record after start} -body {
     set env(SIGNOFF_DIR) $cases
-    exec [info nameofexecutable] $script settle_unsettled.dat 10e-9
-} -result {settling_ns = 90.000}
+    exec [info nameofexecutable] $script 10e-9 large=settle_unsettled.dat
+} -result "settling_large_ns = 90.000\nsettling_ns = 90.000"
+
+test script-7 {the slowest step is the figure, listed last} -setup {
+    lassign [exponential 3e-9 10e-9 0.2 0.5] times values
+    set path [write_waveform slower.dat $times $values]
+    set env(SIGNOFF_DIR) [file dirname $path]
+    file copy -force [file join $cases settle_exponential.dat] [file dirname $path]
+} -body {
+    exec [info nameofexecutable] $script 10e-9 fast=settle_exponential.dat slow=slower.dat
+} -cleanup {
+    removeFile slower.dat
+    file delete [file join [file dirname $path] settle_exponential.dat]
+} -result "settling_fast_ns = 13.816\nsettling_slow_ns = 20.724\nsettling_ns = 20.724"
+
+test script-8 {the slowest step is the figure, listed first} -setup {
+    lassign [exponential 3e-9 10e-9 0.2 0.5] times values
+    set path [write_waveform slower.dat $times $values]
+    set env(SIGNOFF_DIR) [file dirname $path]
+    file copy -force [file join $cases settle_exponential.dat] [file dirname $path]
+} -body {
+    exec [info nameofexecutable] $script 10e-9 slow=slower.dat fast=settle_exponential.dat
+} -cleanup {
+    removeFile slower.dat
+    file delete [file join [file dirname $path] settle_exponential.dat]
+} -result "settling_slow_ns = 20.724\nsettling_fast_ns = 13.816\nsettling_ns = 20.724"
+
+test script-9 {a step without a name exits non-zero} -body {
+    set env(SIGNOFF_DIR) $cases
+    catch {exec [info nameofexecutable] $script 10e-9 settle_exponential.dat}
+} -result 1
+
+test script-10 {a name given twice exits non-zero} -body {
+    set env(SIGNOFF_DIR) $cases
+    catch {exec [info nameofexecutable] $script 10e-9 large=settle_exponential.dat \
+        large=settle_unsettled.dat}
+} -result 1
 
 cleanupTests
