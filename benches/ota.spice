@@ -11,17 +11,19 @@ ota loop gain, common-mode loop gain, dc gain, integrating step settling and hea
 * newton, gmin and source stepping all failed at ff, 1.32 V, 100 C with wcs passives.
 .nodeset v(outpa)=0.55 v(outna)=0.55 v(ypa)=0.29 v(yna)=0.29
 
-* supplies and references through their board impedance
+* supplies, and references decoupled as the datasheet asks
+* A correcting phi2 draws about 0.24 pC from one reference. On 10 nF that recovered over 100 ns
+* and reached the output as twice the reference error.
 vdd vdd 0 {vdd}
 vcmsrc vcmsrc 0 0.55
 rcm vcmsrc vcm 10
-ccm vcm 0 10n
+ccm vcm 0 100n
 vrefpsrc vrefpsrc 0 0.70
 rrefp vrefpsrc vrefp 10
-crefp vrefp 0 10n
+crefp vrefp 0 100n
 vrefnsrc vrefnsrc 0 0.40
 rrefn vrefnsrc vrefn 10
-crefn vrefn 0 10n
+crefn vrefn 0 100n
 iref 0 iref 10u
 rref iref 0 100meg
 vpd pdsrc 0 0
@@ -172,6 +174,12 @@ xdp ibp2 ibp2 vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1 as=3.4p ad=3.4p ps=22.72u
 * free start rested where this circuit's slightly different bias put it (-0.19 V differential at
 * ss, 1.08 V, 100 C with bcs passives).
 .ic v(ypa)={vgp0} v(yna)={vgn0} v(cmya)={cms0} v(outpa)={outp0} v(outna)={outn0}
+
+* Estimator top plates start at VREFP, where every P2E of a running modulator leaves them. At the
+* operating point leakage holds them near 0.19 V (ss_hot), and the first P2E then drew 1.3 pC
+* from VREFP.
+.ic v(esthpa)=0.7 v(esthna)=0.7 v(estlpa)=0.7 v(estlna)=0.7 v(nhp)=0.7 v(nhn)=0.7 v(nlp)=0.7
++ v(nln)=0.7
 
 .endif
 

@@ -66,10 +66,10 @@ Ports
      - differential input about VCM, full scale ±0.6 V
    * - VREFP, VREFN
      - input
-     - VCM ± 0.15 V, so Vref is 0.3 V differential
+     - VCM ± 0.15 V, so Vref is 0.3 V differential; 100 nF to VSS within 10 Ω
    * - VCM
      - input
-     - 0.55 V, input and output common mode
+     - 0.55 V, input and output common mode; 100 nF to VSS within 10 Ω
    * - IREF
      - input
      - 10 uA bias reference flowing into the pin
@@ -118,6 +118,16 @@ averages Y over two periods of 64 cycles, so the first RESULT after the release 
 128 cycles later, and a new one every 64 cycles after that. VALID is high for one cycle with each
 new RESULT and is best sampled on the falling edge of CLK. RESULT is scaled by 8/7 in the decimator
 to refer it to the input, and the input voltage is RESULT × 0.15 V / 2^18.
+
+References
+~~~~~~~~~~
+
+VREFP, VREFN and VCM must each be decoupled to VSS by at least 100 nF behind at most 10 Ω, which is
+the board of every bench here. In a phi2 that corrects, the correction capacitors of a stage draw
+about 0.24 pC from one reference and return about 0.14 pC to the other, and the integrator output
+follows the differential reference error at twice its size (Cd/Cf). With 10 nF the references
+recover over about 100 ns, and at ss_hot the first stage's -0.12 V step then settles to 0.1% in
+45.8 ns instead of 37.1 ns (a copy of the ota bench with phi2 held for 400 ns, outside CI).
 
 Power-down
 ~~~~~~~~~~
@@ -372,7 +382,9 @@ Outside CI, ``make crossings`` ran the shortest bench of each block at ten cross
 (slow devices cold and hot, fast devices hot at 1.08 V, devices against passives, and sf and fs) on
 the netlists of commit e678f58. All 48 runs met every row that they judge, with the extracted OTA
 at 62.4 dB of gain, 78.4 degrees of phase margin and 34.3 ns of settling at worst, and the
-estimator comparators at 2.31 ns (design notes, Crossings on the extracted cells).
+estimator comparators at 2.31 ns (design notes, Crossings on the extracted cells). Run again on the
+netlists of commit 76bea0c with the settling judged against the settled output, the ota bench met
+every row at its six crossings, with 35.2 ns of settling at worst.
 
 Further characteristics
 -----------------------

@@ -254,6 +254,12 @@ Review of the first landing
        run here. ngspice's rusage prints elapsed and analysis times but no CPU time, so a
        per-bench figure from the benches' own logs is not built yet.
      - CI runs of e678f58 and 97fcc31 (user and system time of the whole .ci/run)
+   * - 29
+     - Settling took the last sample of a 47.8 ns record as final, while references recovering on
+       10 nF still moved it.
+     - settling read low
+     - Phi2 held 250 ns, a -0.12 V step, 100 nF references.
+     - ota bench; tests/measure.test
 
 Checked and holding in the first review: the signs and cycle indices of the analog and digital
 equations, the correction size (Cd/Cf) Vref = 2 Vref, the feedback factor of 0.23, the output

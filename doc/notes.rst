@@ -743,6 +743,14 @@ The worst figures are 62.4 dB of gain, 78.4 degrees of phase margin, 34.3 ns of 
 degrees of common-mode phase margin and a decision in 2.31 ns, against 62.4 dB, 77.0 degrees, 34.0
 ns, 78.7 degrees and 2.30 ns on the earlier drawing. The quantizer again gave no decision at 1 mV.
 
+Once the settling was judged against the settled output with a second, -0.12 V step (Settling
+against the settled output, below), the ota bench ran again at its six crossings on the netlists
+of commit 76bea0c (``signoff sim crossings/crossings.toml ota``, one run each). Every row was met.
+The settling read 31.8 ns (ss, 0 C, typical passives), 35.2 ns (ss, 100 C, typical passives),
+29.4 ns (ff, 1.08 V, 100 C, bcs passives), 30.2 ns (ss, 0 C, bcs passives), 33.6 ns (ss, 100 C,
+bcs passives) and 31.2 ns (ff, 1.32 V, 100 C, wcs passives), and the gains and phase margins read
+as in the table.
+
 Drawn core
 ----------
 
@@ -1079,6 +1087,45 @@ input to VCM, because the estimator top plates float in phi1.
 
 A linear frequency grid in .noise overstated the flicker band about five times. The noise bench
 uses a decade grid and 1e12 H DC paths.
+
+Settling against the settled output
+-----------------------------------
+
+The ota bench measured 0.1% settling against the last sample of a record that ended 47.8 ns into
+phi2, where the output was still moving (0.29 mV of the -0.38 V step at ss_hot, decaying over
+about 100 ns). In a copy of the deck with phi2 held for 400 ns, on the netlists of commit 76bea0c,
+the step settled in 42.2 ns at ss_hot and a -0.12 V step (u = +0.55 V) in 124 ns.
+
+Cause: the references, not the amplifier. From about 60 ns into phi2 the remaining error equalled
+(Cd/Cf)(dVREFP - dVREFN) to within 10%, and with the references behind 1 mOhm the tail was gone
+(36.0 and 37.0 ns). Driving VCMI from a source moved neither figure by more than 0.1 ns. The common
+modes that still moved late in phi2 follow VCMI, which reaches both virtual grounds alike through
+Cs. Two charges moved the references, each on 10 nF behind 10 Ohm, so they recovered over 100 ns:
+
+1. The correction of stage 1 drew 0.24 pC from VREFP and returned 0.14 pC to VREFN. This is the
+   circuit's and it is the same in a running modulator.
+2. At the first P2E the estimators of stage 1 and of the stage-2 load drew 0.64 pC each from
+   VREFP, because the operating point left their floating top plates near 0.19 V (switch leakage
+   at ss_hot beats the 1 GOhm paths to VCM). In a running modulator every P2E leaves them at VREFP
+   and the next one draws almost nothing, so this was the bench's.
+
+Fix: the ota bench decouples VREFP, VREFN and VCM by 100 nF behind 10 Ohm, as the conversion bench
+does and as the datasheet now asks, and starts the estimator top plates at VREFP through .ic. It
+holds phi2 for 250 ns, adds the -0.12 V step, and judges the slower of the two. The settling
+measurement gives a step the whole record when the record's last quarter strays from the last
+sample by more than a tenth of the band (tests/measure.test, settling-11 and settling-12). The
+amplifier and the layout are unchanged. ``signoff sim`` of the ota bench then read 27.4, 33.5,
+37.1 and 28.2 ns at tt, ss_cold, ss_hot and ff_hot (the -0.12 V step at all but ff_hot). With
+10 nF and the estimator plates at VREFP the -0.12 V step at ss_hot still took 45.8 ns.
+
+The whole modulator confirms the figures for both stages. A run of the conversion bench's circuit
+outside CI, with CLK at 2.5 MHz so that each phi2 lasts 200 ns, 0.55 V of DC input, reltol 1e-4
+and a maximum step of 0.5 ns, timed every step of at least 95 mV in six cycles after the release
+of reset, against the output 3 ns before the end of its phi2. The worst was 31.1 ns at tt, 37.4 ns
+at ss_cold, 38.1 ns at ss_hot (stage 2, -104 mV) and 31.9 ns at ff_hot. The clock generator's
+delays are absolute, so the first 40 ns of each phi2 are those of a 10 MHz clock. With the
+conversion bench's own options (reltol 5e-4, 2 ns steps) the same run at ss_hot read 1.8 to
+3.3 ns less for the same steps, so those options do not resolve 0.1% of a 0.1 V step.
 
 In-band noise estimate
 ----------------------

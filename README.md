@@ -109,8 +109,8 @@ arithmetic). tests/narrowing.test compares it with the first, wider path over 80
 | VDDA, VSS | supply | analog, 1.08 to 1.32 V |
 | VDDD | supply | digital path, same range |
 | INP, INN | input | differential input, common mode VCM, full scale ±0.6 V |
-| VREFP, VREFN | input | VCM ± 0.15 V |
-| VCM | input | 0.55 V, input and output common mode |
+| VREFP, VREFN | input | VCM ± 0.15 V; 100 nF to VSS within 10 Ω |
+| VCM | input | 0.55 V, input and output common mode; 100 nF to VSS within 10 Ω |
 | IREF | input | 10 uA bias reference, flowing into the pin |
 | CLK | input | 10 MHz, 50% duty; CLK high is phi1 |
 | EN | input | enable, asynchronous; low powers the macro down and clears the digital state |
