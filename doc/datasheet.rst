@@ -72,7 +72,8 @@ Ports
      - 0.55 V, input and output common mode; 100 nF to VSS within 10 Ω
    * - IREF
      - input
-     - 10 uA bias reference flowing into the pin
+     - 10 uA bias reference flowing into the pin. While EN is low the IREF pin still sinks the
+       reference current to VSS, and the power-down current counts VDDA alone.
    * - CLK
      - input
      - 10 MHz, 50% duty cycle; CLK high is the sampling phase
@@ -107,6 +108,7 @@ synchronously on the twelfth CLK rise after the first rise that samples EN high,
 with it. The twelve cycles refresh the common-mode feedback capacitors while the outputs are held,
 so the integrators start from their final common mode. The specification allows at most 2 us from
 EN to a settled bias and settled output common modes.
+EN must be low while the supplies rise, because EN low is the only reset of the digital path.
 
 Conversion
 ~~~~~~~~~~
@@ -135,7 +137,8 @@ Power-down
 EN low asserts power-down and reset asynchronously, even with CLK stopped. The bias and both
 amplifiers turn off, the phases stop, the integrating capacitors are tied to the common-mode
 levels, and the digital state is cleared in the same instant. The next enable starts a new
-conversion from a cleared state.
+conversion from a cleared state. While EN is low the IREF pin still sinks the reference current
+to VSS, and the power-down current counts VDDA alone.
 
 Coefficients and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -260,6 +260,12 @@ Review of the first landing
      - settling read low
      - Phi2 held 250 ns, a -0.12 V step, 100 nF references.
      - ota bench; tests/measure.test
+   * - 30
+     - The datasheet said neither that IREF sinks its current while EN is low nor that EN must be
+       low while the supplies rise.
+     - a user could misbudget power-down or start unreset
+     - Both stated.
+     - datasheet (Enable and reset; Power-down; Ports)
 
 Checked and holding in the first review: the signs and cycle indices of the analog and digital
 equations, the correction size (Cd/Cf) Vref = 2 Vref, the feedback factor of 0.23, the output

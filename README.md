@@ -111,7 +111,7 @@ arithmetic). tests/narrowing.test compares it with the first, wider path over 80
 | INP, INN | input | differential input, common mode VCM, full scale ±0.6 V |
 | VREFP, VREFN | input | VCM ± 0.15 V; 100 nF to VSS within 10 Ω |
 | VCM | input | 0.55 V, input and output common mode; 100 nF to VSS within 10 Ω |
-| IREF | input | 10 uA bias reference, flowing into the pin |
+| IREF | input | 10 uA bias reference, flowing into the pin. While EN is low the IREF pin still sinks the reference current to VSS, and the power-down current counts VDDA alone. |
 | CLK | input | 10 MHz, 50% duty; CLK high is phi1 |
 | EN | input | enable, asynchronous; low powers the macro down and clears the digital state |
 | ALPHA_D1, BETA_D1, ALPHA_D2, BETA_D2, GAMMA_D | input [15:0] | unsigned Q1.15, 0x8000 is one |
