@@ -258,13 +258,14 @@ mismatch rows ran 30 fixed-seed samples at tt.
      - 78.1
      - 83.1
      - 85.4
-   * - OTA 0.1% settling from the start of phi2 (ns)
+   * - OTA 0.1% settling from the start of phi2 against the settled output, slower of a -0.38 V
+       and a -0.12 V step (ns; CI run of f1dee95)
      - 40 max
      - extracted
-     - 27.6
-     - 31.5
-     - 36.1
-     - 28.5
+     - 27.4
+     - 33.5
+     - 37.1
+     - 28.2
    * - estimator decision 1 mV beyond the trip point (ns)
      - 3 max
      - extracted
@@ -504,7 +505,9 @@ eight-cycle capacitor deck on commit 02c55ea (tt alone, and a run of all four co
 that took 1,344 CPU-seconds together), the flow on commit 2408469, and the logic bench on the
 branch that added the flow (design notes, CPU time by bench, CPU time of the whole run, Flow
 time). The whole conversion bench with its capacitor and ota decks took 89.1 CPU-minutes at tt on
-the build of commit af1df18.
+the build of commit af1df18. The ota bench's longer settling record, since commit 402a68f, adds
+about 15 CPU-seconds a run (119.2 against 104.3 s at ss_hot, each run alone on the machine of the
+CI run of f1dee95).
 
 .. list-table::
    :header-rows: 1

@@ -423,6 +423,13 @@ The run of commit b7f3a1c (the noise post script made faster, 11 to 0.4 CPU-seco
 with nothing else running, took 223.2 CPU-minutes (13,321 s user, 71 s system) and 34.8 minutes,
 printed 179 passed, 0 failed, ended SIGNOFF PASS on both configurations, and repeated every figure
 of the modulator's rows to the digits printed.
+The run of commit f1dee95 (the ota bench's longer settling record) took 575.3 CPU-minutes
+(34,362 s user, 159 s system) and 95.5 minutes on another 8-core machine (Xeon at 2.0 GHz), with
+nothing else running, printed 185 passed, 0 failed, and ended SIGNOFF PASS on both
+configurations. Its eight conversion runs took 58 to 70 minutes of analysis each, against 31 to
+36 in the run of e678f58, on the same decks and netlists. The longer settling record added 15
+CPU-seconds to an ota run at ss_hot on that machine (119.2 against 104.3 s, each run alone), and
+the CI runs the ota deck 16 times.
 
 Timestep too small
 ------------------
@@ -1115,8 +1122,10 @@ holds phi2 for 250 ns, adds the -0.12 V step, and judges the slower of the two. 
 measurement gives a step the whole record when the record's last quarter strays from the last
 sample by more than a tenth of the band (tests/measure.test, settling-11 and settling-12). The
 amplifier and the layout are unchanged. ``signoff sim`` of the ota bench then read 27.4, 33.5,
-37.1 and 28.2 ns at tt, ss_cold, ss_hot and ff_hot (the -0.12 V step at all but ff_hot). With
-10 nF and the estimator plates at VREFP the -0.12 V step at ss_hot still took 45.8 ns.
+37.1 and 28.2 ns at tt, ss_cold, ss_hot and ff_hot (the -0.12 V step at all but ff_hot), and the
+CI run of commit f1dee95 read the same; ``signoff/stage.toml`` read 28.8, 34.5, 38.1 and 29.1 ns on
+signoff's own extraction. With 10 nF and the estimator plates at VREFP the -0.12 V step at ss_hot
+still took 45.8 ns.
 
 The whole modulator confirms the figures for both stages. A run of the conversion bench's circuit
 outside CI, with CLK at 2.5 MHz so that each phi2 lasts 200 ns, 0.55 V of DC input, reltol 1e-4

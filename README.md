@@ -38,8 +38,13 @@ SIGNOFF PASS (all 22 rows and all four planted faults), and the run printed 167 
 The input noise row comes from the next run, of commit 97fcc31 (the corrected noise estimate,
 design notes, In-band noise estimate), which repeated every other figure to the digits printed,
 ended SIGNOFF PASS on both configurations and printed 179 passed, 0 failed, in 42.6 minutes and
-266.4 CPU-minutes. The full table, with every row at every corner and its source, is in the datasheet
-(doc/datasheet.rst, Results).
+266.4 CPU-minutes. The settling row comes from the run of commit f1dee95, which judges the
+settling against the settled output (design notes, Settling against the settled output). That run
+repeated every other figure to the digits printed, ended SIGNOFF PASS on both configurations and
+printed 185 passed, 0 failed, in 95.5 minutes and 575.3 CPU-minutes on a slower 8-core machine;
+`signoff/stage.toml` read 28.8, 34.5, 38.1 and 29.1 ns of settling on its own extraction. The full
+table, with every row at every corner and its source, is in the datasheet (doc/datasheet.rst,
+Results).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -49,7 +54,7 @@ ended SIGNOFF PASS on both configurations and printed 179 passed, 0 failed, in 4
 | OTA DC gain (dB) | 60 min | extracted | 66.7 | 65.7 | 63.3 | 64.8 |
 | OTA phase margin (deg) | 60 min | extracted | 81.7 | 81.7 | 87.5 | 78.9 |
 | CMFB phase margin (deg) | 45 min | extracted | 83.8 | 78.1 | 83.1 | 85.4 |
-| OTA 0.1% settling (ns) | 40 max | extracted | 27.6 | 31.5 | 36.1 | 28.5 |
+| OTA 0.1% settling against the settled output (ns) | 40 max | extracted | 27.4 | 33.5 | 37.1 | 28.2 |
 | estimator decision at 1 mV (ns) | 3 max (own row) | extracted | 1.45 | 2.12 | 2.30 | 1.20 |
 | wake-up from EN (us) | 2 max | extracted | 0.92 | 0.80 | 0.90 | 1.32 |
 | active VDDA current (uA) | 800 max at tt | extracted | 640 | 613 | 627 | 675 |
