@@ -124,8 +124,8 @@ to refer it to the input, and the input voltage is RESULT × 0.15 V / 2^18.
 References
 ~~~~~~~~~~
 
-VREFP, VREFN and VCM must each be decoupled to VSS by at least 100 nF behind at most 10 Ω, which is
-the board of every bench here. In a phi2 that corrects, the correction capacitors of a stage draw
+VREFP, VREFN and VCM must each be decoupled to VSS by at least 100 nF behind at most 10 Ω, as in
+the conversion and ota benches. In a phi2 that corrects, the correction capacitors of a stage draw
 about 0.24 pC from one reference and return about 0.14 pC to the other, and the integrator output
 follows the differential reference error at twice its size (Cd/Cf). With 10 nF the references
 recover over about 100 ns, and at ss_hot the first stage's -0.12 V step then settles to 0.1% in
