@@ -39,17 +39,17 @@ proc two_exponentials {fast slow share start from to span} {
     return [list $times $values]
 }
 
+proc write_case {name text} {
+    set path [makeFile $text $name]
+    return $path
+}
+
 proc write_waveform {name times values} {
     set text ""
     foreach time $times value $values {
         append text "$time $value\n"
     }
-    return [makeFile $text $name]
-}
-
-proc write_case {name text} {
-    set path [makeFile $text $name]
-    return $path
+    return [write_case $name $text]
 }
 
 customMatch near {apply {{expected actual} {
